@@ -5,21 +5,36 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 KLAYOUT ?= klayout
+NGSPICE ?= ngspice
+JOBS ?= 2
 
 BUILD := build
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/twg_*.tcl))))
 STUDY := $(sort $(basename $(notdir $(wildcard layout/study/nand3_*.tcl))))
+MODELS := $(sort $(basename $(notdir $(wildcard verilog/twg_*.v))))
 FRAMEWORK := layout/twgate.tcl layout/study.tcl layout/build.tcl
+CHARACTERISER := char/characterise.tcl char/char.tcl char/cells.tcl char/liberty.tcl char/spice.tcl
 
-.PHONY: all layout study block mag gds lef test tests signoff nand3-table clean
+# corners of the locked limits: process, supply, temperature and Liberty name
+CORNER_tt := tt 1.2 25 twgate_typ_1p20V_25C
+CORNER_ss := ss 1.08 125 twgate_slow_1p08V_125C
+LIBS := $(foreach corner,tt ss,$(word 4,$(CORNER_$(corner))))
+
+.PHONY: all layout study block mag gds lef extract characterise models lib verilog kit-table test tests signoff nand3-table clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: layout study block lef
+all: layout study block lef lib verilog
+
+# a step names the tool or kit file it needs before it starts
+need = @command -v $(1) >/dev/null 2>&1 || { echo "$(1) is not on PATH; $(2) needs it"; exit 1; }
+need_kit = @test -f $(MAGICRC) || { echo "no $(KIT) kit under PDK_ROOT=$(PDK_ROOT) ($(MAGICRC) is missing); $(1) needs it"; exit 1; }
 
 # Magic writes the views of a cell in one run
 define magic_cell
+	$(call need,$(MAGIC),drawing the cells)
+	$(call need_kit,drawing the cells)
 	@mkdir -p $(BUILD)/logs
 	@echo "magic $(1)"
 	@rm -f $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef $(BUILD)/mag/$(1).mag
@@ -50,7 +65,9 @@ BLOCK_GDS := $(KIT_REF)/gds/sg13g2_stdcell.gds $(abspath $(CELLS:%=$(BUILD)/gds/
 
 block: $(BUILD)/block/twg_demo.gds
 
-$(BUILD)/block/twg_demo.odb $(BUILD)/block/twg_demo.def &: block/flow.tcl block/twg_demo.v $(CELLS:%=$(BUILD)/lef/%.lef) lef/twg_aon_site.lef
+$(BUILD)/block/twg_demo.odb $(BUILD)/block/twg_demo.def &: block/flow.tcl block/twg_demo.v $(wildcard flow/*.tcl) $(CELLS:%=$(BUILD)/lef/%.lef) lef/twg_aon_site.lef lib/twgate_typ_1p20V_25C.lib
+	$(call need,$(OPENROAD),routing the block twg_demo)
+	@test -f $(KIT_REF)/lef/sg13g2_tech.lef || { echo "no sg13g2_stdcell views under $(KIT_REF); routing the block twg_demo needs them"; exit 1; }
 	@mkdir -p $(BUILD)/block
 	@rm -f $(BUILD)/block/twg_demo.odb $(BUILD)/block/twg_demo.def $(BUILD)/block/twg_demo.gds
 	@echo "openroad twg_demo"
@@ -58,6 +75,7 @@ $(BUILD)/block/twg_demo.odb $(BUILD)/block/twg_demo.def &: block/flow.tcl block/
 	    > flow.log 2>&1 || { grep -h "ERROR\|twg_demo flow" flow.log | tail -n 5; exit 1; }
 
 $(BUILD)/block/twg_demo.gds: $(BUILD)/block/twg_demo.def block/stream.py $(CELLS:%=$(BUILD)/gds/%.gds)
+	$(call need,$(KLAYOUT),streaming the block's GDS)
 	@echo "klayout twg_demo"
 	@$(KLAYOUT) -zz -r block/stream.py -rd in_def=$(BUILD)/block/twg_demo.def -rd out_gds=$@ \
 	    -rd lef_files="$(BLOCK_LEF)" -rd gds_files="$(BLOCK_GDS)" \
@@ -70,10 +88,54 @@ lef: $(CELLS:%=lef/%.lef)
 lef/%.lef: $(BUILD)/lef/%.lef
 	cp $< $@
 
+# netlists with parasitics, the ones that signoff simulates
+extract: $(BUILD)/extracted/stamp
+
+$(BUILD)/extracted/stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(wildcard cdl/twg_*.cdl) signoff/twgate.toml
+	$(call need,$(SIGNOFF),extracting the cells)
+	@mkdir -p $(BUILD)/logs $(BUILD)/extracted
+	@echo "signoff extract"
+	@$(SIGNOFF) extract signoff/twgate.toml > $(BUILD)/logs/extract.log 2>&1 || { tail -n 5 $(BUILD)/logs/extract.log; exit 1; }
+	@touch $@
+
+# Liberty for each corner from ngspice runs on the extracted netlists, JOBS at a time
+characterise: $(LIBS:%=$(BUILD)/lib/%.lib)
+
+define corner_lib
+$(BUILD)/lib/$(word 4,$(CORNER_$(1))).lib: $(BUILD)/extracted/stamp $(CHARACTERISER) $(CELLS:%=lef/%.lef) $(wildcard cdl/twg_*.cdl)
+	$$(call need,$(NGSPICE),characterising the cells)
+	@mkdir -p $(BUILD)/lib $(BUILD)/logs
+	@echo "characterise $(1)"
+	@$(TCLSH) char/characterise.tcl -jobs $(JOBS) -kit $(PDK_ROOT)/$(KIT) -corner $(1) \
+	    -process $(word 1,$(CORNER_$(1))) -vdd $(word 2,$(CORNER_$(1))) -temp $(word 3,$(CORNER_$(1))) \
+	    -name $(word 4,$(CORNER_$(1))) -out $$@ -cells "$(CELLS)" \
+	    > $(BUILD)/logs/char.$(1).log 2>&1 || { tail -n 5 $(BUILD)/logs/char.$(1).log; exit 1; }
+	@tail -n 1 $(BUILD)/logs/char.$(1).log
+endef
+$(foreach corner,tt ss,$(eval $(call corner_lib,$(corner))))
+
+# Verilog models with their specify blocks from the typical Liberty
+models: $(MODELS:%=$(BUILD)/verilog/%.v)
+
+$(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/$(word 4,$(CORNER_tt)).lib char/specify.tcl
+	@$(TCLSH) char/specify.tcl $(BUILD)/lib/$(word 4,$(CORNER_tt)).lib $(BUILD)/verilog $<
+
+# committed Liberty and models, refreshed only by these targets; signoff compares them with build/
+lib: characterise
+	@mkdir -p lib
+	cp $(LIBS:%=$(BUILD)/lib/%.lib) lib/
+
+verilog: models
+	cp $(MODELS:%=$(BUILD)/verilog/%.v) verilog/
+
+# the characterisation document's tables, from the committed Liberty
+kit-table:
+	$(TCLSH) char/kit_table.tcl $(PDK_ROOT)/$(KIT) doc/characterisation_table.rst
+
 tests:
 	$(TCLSH) tests/all.tcl
 
-signoff: layout study block
+signoff: layout study block characterise models
 	$(SIGNOFF) run signoff/twgate.toml
 	$(SIGNOFF) run signoff/nand3.toml
 
@@ -81,13 +143,22 @@ signoff: layout study block
 nand3-table:
 	$(TCLSH) study/nand3_table.tcl
 
-test: layout study block
-	$(TCLSH) tests/all.tcl
-	$(SIGNOFF) run signoff/twgate.toml
-	$(SIGNOFF) run signoff/nand3.toml
-	$(TCLSH) study/nand3_compare.tcl
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# every configuration runs and its verdict line is printed at the end, even
+# when an earlier one failed; the target fails if any did
+test: layout study block characterise models
+	$(call need,$(SIGNOFF),signing off)
+	@mkdir -p $(BUILD)/logs
+	@status=0; \
+	$(TCLSH) tests/all.tcl || status=1; \
+	for config in twgate nand3; do \
+	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/logs/signoff.$$config.log 2>&1 || status=1; \
+	    cat $(BUILD)/logs/signoff.$$config.log; \
+	done; \
+	$(TCLSH) study/nand3_compare.tcl || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "verdicts:"; \
+	for config in twgate nand3; do tail -n 1 $(BUILD)/logs/signoff.$$config.log; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -14,22 +14,22 @@ proc main {} {
     set dir [setting SIGNOFF_DIR]
     set header_path [setting SIGNOFF_HEADER]
     set netlist_path [setting SIGNOFF_NETLIST]
-    set header [nand3::slurp $header_path]
-    lassign [nand3::subckt [nand3::slurp $netlist_path]] cell ports
+    set header [spice::slurp $header_path]
+    lassign [nand3::subckt [spice::slurp $netlist_path]] cell ports
 
-    set vdd [nand3::supply $header]
-    if {[info exists ::env(SIGNOFF_VDD)] && [nand3::number $::env(SIGNOFF_VDD)] != $vdd} {
+    set vdd [spice::supply $header]
+    if {[info exists ::env(SIGNOFF_VDD)] && [spice::number $::env(SIGNOFF_VDD)] != $vdd} {
         error "nand3: SIGNOFF_VDD $::env(SIGNOFF_VDD) differs from the header's vdd $vdd"
     }
-    nand3::spill [file join $dir .spiceinit] [nand3::spiceinit [nand3::osdi_dir $header]]
+    spice::spill [file join $dir .spiceinit] [spice::spiceinit [spice::osdi_dir $header]]
 
-    set leakage [nand3::simulate $dir leakage \
-        [nand3::leakage_deck $cell $ports $header_path $netlist_path $vdd] [nand3::leakage_names]]
-    set delay [nand3::simulate $dir delay \
-        [nand3::delay_deck $cell $ports $header_path $netlist_path $vdd] [nand3::delay_names]]
+    set leakage [spice::run $dir leakage \
+        [nand3::leakage_deck $cell $ports $header_path $netlist_path $vdd] nand3 [nand3::leakage_names] "$cell leakage"]
+    set delay [spice::run $dir delay \
+        [nand3::delay_deck $cell $ports $header_path $netlist_path $vdd] nand3 [nand3::delay_names] "$cell delay"]
 
-    set logic [nand3::simulate $dir logic \
-        [nand3::logic_deck $cell $ports $header_path $netlist_path $vdd] [nand3::logic_names]]
+    set logic [spice::run $dir logic \
+        [nand3::logic_deck $cell $ports $header_path $netlist_path $vdd] nand3 [nand3::logic_names] "$cell logic"]
 
     set figures [nand3::leakage_figures $vdd $leakage]
     dict set figures logic_errors [nand3::logic_errors $vdd \

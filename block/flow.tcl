@@ -20,6 +20,14 @@ proc fail {message} {
     exit 1
 }
 
+# a library procedure whose error stops the flow
+proc run {args} {
+    if {[catch {uplevel 1 $args} result]} {
+        fail $result
+    }
+    return $result
+}
+
 proc microns {dbu} {
     return [expr {$dbu / double([[ord::get_db_block] getDbUnitsPerMicron])}]
 }
@@ -43,8 +51,10 @@ foreach lef $cell_lefs {
     read_lef $lef
 }
 read_liberty [file join $pdk lib sg13g2_stdcell_typ_1p20V_25C.lib]
+read_liberty [file join $root lib twgate_typ_1p20V_25C.lib]
 read_verilog [file join $root block $design.v]
 link_design $design
+source [file join $root flow twgate.tcl]
 
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
@@ -69,14 +79,8 @@ foreach inst [$block getInsts] {
     }
 }
 
-# each domain keeps only the rows of its own site
-foreach row [$block getRows] {
-    set inside [string match *_GATED [$row getName]]
-    set kit [expr {[[$row getSite] getName] eq "CoreSite"}]
-    if {$inside != $kit} {
-        odb::dbRow_destroy $row
-    }
-}
+# always-on rows below the domain, kit rows in it
+run make_twg_rows -areas [list [list $core_left $core_bottom $core_right $gated_bottom]]
 set aon_rows {}
 set gated_rows {}
 foreach row [$block getRows] {
@@ -113,56 +117,21 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 
-# always-on cells that the script places: taps, then the headers in the top always-on row
-proc place_fixed {name master x row orient} {
-    set block [ord::get_db_block]
-    set inst [$block findInst $name]
-    if {$inst eq "NULL"} {
-        set inst [odb::dbInst_create $block [[ord::get_db] findMaster $master] $name]
-    }
-    set y [lindex [$row getOrigin] 1]
-    $inst setOrient $orient
-    $inst setLocation [dbu $x] $y
-    $inst setPlacementStatus FIRM
-    return $inst
-}
-
-# a tap at both ends of every always-on row and at most 30.72 um apart (LU.a, LU.b)
-set tap_pitch 30.72
-set taps {}
-for {set x $core_left} {$x < $core_right - 0.96} {set x [expr {$x + $tap_pitch}]} {
-    lappend taps $x
-}
-if {$core_right - 0.96 - [lindex $taps end] >= 0.96} {
-    lappend taps [expr {$core_right - 0.96}]
-}
-foreach row $aon_rows {
-    set index 0
-    foreach x $taps {
-        place_fixed "a_tap_[$row getName]_[incr index]" twg_tap $x $row [$row getOrient]
-    }
-}
+# taps in every always-on row, then the headers in the top one
+run place_twg_taps -prefix a_tap_
 
 set header_x [expr {$core_left + 2 * $site_width + 0.96}]
 set headers {}
 foreach name {a_header_4 a_header_1} {
     set inst [$block findInst $name]
-    set width [microns [[$inst getMaster] getWidth]]
-    place_fixed $name [[$inst getMaster] getName] $header_x $top_aon [$top_aon getOrient]
+    $inst setOrient [$top_aon getOrient]
+    $inst setLocation [dbu $header_x] [lindex [$top_aon getOrigin] 1]
+    $inst setPlacementStatus FIRM
     lappend headers $inst
-    set header_x [expr {$header_x + $width + 2 * $site_width}]
+    set header_x [expr {$header_x + [microns [[$inst getMaster] getWidth]] + 2 * $site_width}]
 }
 
-# supplies: kit cells in the domain take VDDV on their VDD pin
-proc connect_supplies {} {
-    clear_global_connect
-    add_global_connection -net VDD -inst_pattern {^a_.*} -pin_pattern {^VDD$} -power
-    add_global_connection -net VDDV -inst_pattern {^g_.*} -pin_pattern {^VDD$} -power
-    add_global_connection -net VDDV -inst_pattern {^a_header.*} -pin_pattern {^VDDV$} -power
-    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-    global_connect
-}
-connect_supplies
+run connect_twg_supplies -domain GATED
 
 # power grid: followpins in each domain and Metal4 straps, on which the pins
 # sit; VSS straps share their columns across both domains, so the two grids
@@ -214,51 +183,11 @@ if {[catch {check_placement -verbose -report_file_name placement.rpt} message]} 
     fail "placement is not legal: $message"
 }
 
-# twgate fillers on computed sites first, because filler_placement would put
-# kit fillers between always-on cells
-set fills {4 twg_fill_4 2 twg_fill_2 1 twg_fill_1}
-set fill_count 0
-foreach row $aon_rows {
-    set y [lindex [$row getOrigin] 1]
-    set start [lindex [$row getOrigin] 0]
-    set sites [$row getSiteCount]
-    set used [lrepeat $sites 0]
-    foreach inst [$block getInsts] {
-        if {[[$inst getMaster] getSite] eq "NULL" || [[[$inst getMaster] getSite] getName] ne "twg_aon"} {
-            continue
-        }
-        if {[lindex [$inst getLocation] 1] != $y} {
-            continue
-        }
-        set first [expr {([lindex [$inst getLocation] 0] - $start) / [dbu $site_width]}]
-        set count [expr {[[$inst getMaster] getWidth] / [dbu $site_width]}]
-        for {set site $first} {$site < $first + $count} {incr site} {
-            lset used $site 1
-        }
-    }
-    set site 0
-    while {$site < $sites} {
-        if {[lindex $used $site]} {
-            incr site
-            continue
-        }
-        set free 0
-        while {$site + $free < $sites && ![lindex $used [expr {$site + $free}]]} {
-            incr free
-        }
-        foreach {size master} $fills {
-            while {$free >= $size} {
-                set x [microns [expr {$start + $site * [dbu $site_width]}]]
-                place_fixed "a_fill_[incr fill_count]" $master $x $row [$row getOrient]
-                incr site $size
-                incr free -$size
-            }
-        }
-    }
-}
-detailed_placement -incremental
+# twgate fillers first, because filler_placement would put kit fillers
+# between always-on cells
+run place_twg_fill -prefix a_fill_
 filler_placement {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
-connect_supplies
+run connect_twg_supplies -domain GATED
 if {[catch {check_placement -verbose -report_file_name filled.rpt} message]} {
     fail "placement after filling is not legal: $message"
 }

@@ -9,7 +9,10 @@ the switch control on VDD: two hv inverters buffer ``sleep`` onto both header
 switches, the tie cells drive the register's reset and a hold input, and two
 hv inverters return the register's outputs. The netlist is
 ``block/twg_demo.v``, and ``make block`` runs ``block/flow.tcl`` in OpenROAD
-and ``block/stream.py`` in KLayout.
+and ``block/stream.py`` in KLayout. The flow makes the rows, taps, always-on
+fillers and supply connections with the library's OpenROAD procedures
+(Using twgate in OpenROAD), and it stops with a procedure's message if one
+of them stops.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +43,9 @@ and ``block/stream.py`` in KLayout.
 Floorplan
 ---------
 
+The flow reads the kit's LEF and typical Liberty, twgate's LEF as just built
+and its committed typical Liberty, and sources ``flow/twgate.tcl``.
+
 The core is 125 sites wide and ten rows high. The gated voltage domain
 ``GATED`` covers the upper five rows and the full core width. It is created
 with ``create_voltage_domain`` before ``initialize_floorplan -site CoreSite
@@ -47,10 +53,11 @@ with ``create_voltage_domain`` before ``initialize_floorplan -site CoreSite
 are cut away and form a band between the domains. The lower three rows hold
 the always-on cells.
 
-``initialize_floorplan`` writes rows of both sites over the whole core. The
-script deletes the ``twg_aon`` rows inside the domain and the ``CoreSite``
-rows outside it, so that every row carries the rails of one supply only, and
-it adds the kit instances (named ``g_*``) to the domain's group, which
+``initialize_floorplan`` writes rows of both sites over the whole core.
+``make_twg_rows``, given the part of the core below the domain as its
+always-on area, keeps the ``twg_aon`` rows there and the ``CoreSite`` rows in
+the domain, so that every row carries the rails of one supply only. The
+script adds the kit instances (named ``g_*``) to the domain's group, which
 ``create_voltage_domain`` leaves empty. The global and detailed placers then
 keep each cell on rows of its own site.
 
@@ -62,6 +69,9 @@ two rows rather than one.
 Power
 -----
 
+``connect_twg_supplies -domain GATED`` joins the supply pins by cell before
+pdngen and again after filling. The twgate cells keep VDD and VDDV, and the
+kit cells of the domain, its fillers included, take VDDV on their VDD pin.
 ``set_voltage_domain -name GATED -power VDD -switched_power VDDV`` makes
 pdngen draw the domain's Metal1 rails on VDDV. No power switch cell is given
 to pdngen, because the kit has none and the header switches are placed by
@@ -93,18 +103,20 @@ draws the missing Metal4 piece of each VSS column.
 Placement and filling
 ---------------------
 
-Taps are placed by the script at both ends of every always-on row and at most
-30.72 µm apart, which keeps every Activ within 20 µm of a tie (LU.a, LU.b).
-The two headers are placed by the script in the top always-on row. Global
-and detailed placement then place the remaining cells.
+``place_twg_taps`` places a tap at both ends of every always-on row and
+spreads the others evenly, at most 30.72 µm apart, which keeps every Activ
+within 20 µm of a tie (LU.a, LU.b). The two headers are placed by the script
+in the top always-on row. Global and detailed placement then place the
+remaining cells.
 
-The always-on rows are filled first with ``twg_fill_4``, ``twg_fill_2`` and
-``twg_fill_1`` on computed sites, largest first, because ``filler_placement``
-picks fillers by width alone and would put kit fillers between always-on
-cells. ``filler_placement`` then fills the gated rows with kit fillers. It
-ignored the ``twg_fill_*`` instances placed through the database and filled
-the always-on rows over them, until ``detailed_placement -incremental`` was
-run after the computed fill, so the script runs it there.
+The always-on rows are filled first by ``place_twg_fill`` with
+``twg_fill_4``, ``twg_fill_2`` and ``twg_fill_1`` on computed sites, largest
+first, because ``filler_placement`` picks fillers by width alone and would
+put kit fillers between always-on cells. ``filler_placement`` then fills the
+gated rows with kit fillers. It ignored the ``twg_fill_*`` instances placed
+through the database and filled the always-on rows over them, until
+``detailed_placement -incremental`` was run after the computed fill, so
+``place_twg_fill`` runs it.
 
 Routing and stream
 ------------------
@@ -132,13 +144,13 @@ The figures below are printed by the flow (``build/block/flow.log``) of
    * - die
      - 64.80 µm by 45.36 µm
    * - instances
-     - 183, of which 168 are taps and fillers
+     - 180, of which 165 are taps and fillers
    * - logic cells
      - 8 always-on, 7 gated
    * - design area and utilisation
      - 354 µm², 16 %
    * - wire length
-     - 305 µm, 70 vias
+     - 302 µm, 68 vias
    * - router violations
      - 0
 

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The table lists the findings of the design review of the architecture,
-including its part "Review of the always-on site change", with the fix that
-the architecture plan now carries and the test, bench, spec row, fault or run
-of this project that answers each one.
+The tables list the findings of the design review of the architecture,
+including its parts "Review of the always-on site change" and "Review of the
+switch style rule, the full-height header and VDDV decoupling", with the fix
+that the architecture plan now carries and the test, bench, spec row, fault
+or run of this project that answers each one.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,100 @@ before that, with one operating point of the header device.
        decoupling and the nine parking gates.
      - The macro document's width count and spec row ``droop``.
      - Not built yet, listed in ``signoff/pending``.
+
+Review of the switch style rule, the full-height header and VDDV decoupling
+---------------------------------------------------------------------------
+
+These findings come from the review of the plan's change after the first
+study run, which moved the switch style decision to equal on-resistance,
+made the header a full-height cell of whole units and put the decoupling on
+VDDV. The reviewer ran ngspice on schematic netlists, with kit cells standing
+in for parts not yet drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR17
+     - high
+     - The switch style rule compared sleep devices at the width of the
+       devices they serve, which chose the lv sleep transistor. At equal
+       on-resistance the hv pMOS is 7 times wider but leaks 0.010 times as
+       much at tt and 0.26 times at ss, and an lv header sized for droop
+       would leak about as much as the bank at ss.
+     - The study adds the hv sleep transistor at 2, 4, 8 and 16 times and
+       decides at equal ss delay: lower leakage at tt, no more at ss, area
+       as the tie-breaker.
+     - The study's equal on-resistance table in
+       ``signoff run signoff/nand3.toml``.
+     - Not built yet, listed in ``signoff/pending`` as
+       ``plan:switch_style``.
+   * - DR18
+     - high
+     - The decoupling target of 169 fC over 108 mV had no margin. The CLK
+       parking gate adds about 26 fC at ss, and at tt 190 fC over 1.565 pF
+       already gives 121 mV against 120 mV.
+     - The target is the charge that the extracted macro draws from VDDV at
+       a clock edge, the larger of tt and ss each over its own limit, with
+       the decoupling taking at most 70% of the budget. It is checked again
+       on the first extracted ``twg_rdff_1``, and the macro document gives
+       the droop against header width.
+     - Spec row ``droop`` and the macro document's table.
+     - Not built yet, listed in ``signoff/pending``.
+   * - DR19
+     - high
+     - Thin-oxide decoupling tunnels whenever VDDV is on. The kit's
+       ``sg13g2_decap_8`` draws 668 pA for 35.5 fF at tt, so 1.3 pF of it
+       leaks about eight times the whole bank in IDLE and buries the
+       difference between the parked and complement vectors.
+     - ``twg_decap_8`` is thick-oxide gate capacitance; MIM capacitance
+       over the gated rows is the option that takes no silicon. The IDLE
+       bench reports the difference in pW beside the ratio.
+     - The decap cell's leakage figure and spec row ``idle_parking``.
+     - Not built yet, listed in ``signoff/pending``.
+   * - DR20
+     - medium
+     - The area count still described single-height flip-flops. Eight
+       double-height flip-flops of about 16 µm take 968 µm², 2.47 times the
+       bank before the always-on row.
+     - The width count is redone for the double-height flip-flop, with the
+       decoupling and the header traded openly, before the macro layout.
+       The area goal of 2.0 stays a goal and the binding figure is the
+       reported ratio.
+     - The macro document's width count and the macro area figure.
+     - Not built yet, listed in ``signoff/pending``.
+   * - DR21
+     - medium
+     - In the gated domain the pin name VDD means VDDV on kit cells but
+       true VDD on ``twg_rdff_1``. A flow that joins the VDD pin of every
+       gated instance to VDDV puts the balloon latch on VDDV, which is the
+       planted fault, and nothing simulates the block to see it.
+     - Supplies are joined by cell: ``connect_twg_supplies`` in
+       ``flow/twgate.tcl`` keeps VDD on VDD and VDDV on VDDV for every
+       ``twg_*`` cell and gives VDDV only to the VDD pins of other cells in
+       the domain. It never moves a pin that is already joined and stops
+       when a ``twg_rdff_1`` VDD pin is on VDDV. The routed block uses it.
+     - ``tests/openroad.test``: supplies-1.1 (kit cells in the domain on
+       VDDV, a stand-in ``twg_rdff_1`` and the twgate cells on VDD) and
+       supplies-1.2 (a ``twg_rdff_1`` VDD pin on VDDV stops the
+       procedure). Later, the routed block's LVS with ``twg_rdff_1`` in it.
+     - The procedure and its tests pass (``tclsh tests/all.tcl``). The
+       block holds no ``twg_rdff_1`` yet, so its part waits for
+       ``plan:cell:twg_rdff_1``.
+   * - DR22
+     - low
+     - Below the template's NWell a full-height header's pMOS must stay
+       1.085 µm from each cell side, so ``twg_hdrsw_1`` at 3.84 µm holds one
+       1.98 µm finger and ``twg_hdrsw_4`` holds 14, and the cells stop being
+       1 to 4.
+     - The unit is one full-height finger, the two cells are widened to
+       whole units in a 1 to 4 ratio, and the sizing loop counts units.
+     - The header bench's on-resistance per cell.
+     - Not built yet; the full-height headers belong to
+       ``plan:switch_style``.

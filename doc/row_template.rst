@@ -74,6 +74,32 @@ tracks are horizontal on Metal1 (pitch 0.42 µm) and vertical on Metal2 (pitch
 0.48 µm, offset 0). The VDDV pin of a header switch is a horizontal Metal2
 bar over the drains, from 2.54 to 2.84 µm.
 
+Abstracts
+---------
+
+The LEF abstract of a cell is written by Magic's ``lef write`` in the same run
+that writes its layout and GDS, and follows the form of the kit's
+``sg13g2_stdcell`` abstracts. Each pin holds all the metal of its net, and
+metal on no pin is written as OBS. The ``-nomaster`` option leaves GatPoly
+out, so the gates behind an input pin appear neither in the pin nor in OBS,
+as in the kit's cells. The VDD and VSS rails are ports of shape abutment and
+are written with ``SHAPE ABUTMENT``. The VDDV pin of a header switch has no
+SHAPE, because its Metal2 bar stops short of both cell sides and is joined by
+a strap from the block rather than by abutment.
+
+Magic cannot write two parts of the kit's form. It heads every file with
+NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and OpenROAD reports when
+it reads the file, and it writes ANTENNAGATEAREA and ANTENNADIFFAREA without
+a layer. A short step of the layout framework runs right after ``lef write``.
+It drops the NOWIREEXTENSIONATPIN line and repeats each antenna area once for
+every metal layer of the pin, as in the kit's
+``ANTENNAGATEAREA 0.2418 LAYER Metal1 ;``. The step fails, and deletes the
+file, when Magic's output is not one whole macro of the cell or a pin has a
+shape on a layer other than metal or via, so a failed write leaves no LEF
+behind. No ANTENNAMODEL is written, so readers take the default OXIDE1, the
+only model in the kit's technology LEF. The kit's antenna deck makes no
+difference between thin and thick gates either.
+
 Taps
 ----
 

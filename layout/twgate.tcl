@@ -161,6 +161,10 @@ proc twg::hints {width} {
 # draw one always-on cell from body and write its mag, gds and lef
 # Magic renames a cell saved under a path, so each file is written from its folder
 proc twg::write {name {views {mag gds lef}}} {
+    if {"lef" in $views} {
+        port VDD shape abutment
+        port VSS shape abutment
+    }
     set here [pwd]
     try {
         foreach view $views {
@@ -168,12 +172,141 @@ proc twg::write {name {views {mag gds lef}}} {
             switch $view {
                 mag {save $name}
                 gds {gds write $name}
-                lef {lef write $name}
+                lef {
+                    # -nomaster leaves GatPoly out of pins and obstructions, as in the kit
+                    lef write $name -nomaster
+                    finish_lef $name.lef $name
+                }
             }
         }
     } finally {
         cd $here
     }
+}
+
+# Magic heads every LEF with NOWIREEXTENSIONATPIN, obsolete since LEF 5.6, and
+# writes antenna areas without their layer, so both are rewritten in place. A
+# file that is not one whole macro of the cell is deleted rather than finished.
+proc twg::finish_lef {path name} {
+    try {
+        set file [open $path]
+        try {
+            set text [read $file]
+        } finally {
+            close $file
+        }
+        set text [finish_lef_text $text $name]
+        set file [open $path.part w]
+        try {
+            puts -nonewline $file $text
+        } finally {
+            close $file
+        }
+        file rename -force $path.part $path
+    } on error message {
+        file delete -force $path $path.part
+        error "twgate: LEF of $name: $message"
+    }
+}
+
+proc twg::finish_lef_text {text name} {
+    set lines [split [string trimright $text] \n]
+    if {![regexp {^VERSION \S+ ;$} [lindex $lines 0]] || [lindex $lines end] ne "END LIBRARY"} {
+        error "not a whole LEF file"
+    }
+    set out {}
+    set where library
+    set macros 0
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] key value
+        switch $where {
+            library {
+                if {$key eq "NOWIREEXTENSIONATPIN"} {
+                    continue
+                }
+                if {$key eq "MACRO"} {
+                    if {$value ne $name || [incr macros] > 1} {
+                        error "unexpected MACRO $value"
+                    }
+                    set where macro
+                }
+                lappend out $line
+            }
+            macro {
+                switch $key {
+                    PIN {
+                        set pin $value
+                        set held [list $line]
+                        set metals {}
+                        set where pin
+                        continue
+                    }
+                    OBS {set where obs}
+                    END {
+                        if {$value ne $name} {
+                            error "MACRO $name ends as '$value'"
+                        }
+                        set where library
+                    }
+                }
+                lappend out $line
+            }
+            pin {
+                lappend held $line
+                if {$key eq "PORT"} {
+                    set where port
+                } elseif {$key eq "END"} {
+                    if {$value ne $pin} {
+                        error "PIN $pin ends as '$value'"
+                    }
+                    lappend out {*}[pin_antenna $pin $held $metals]
+                    set where macro
+                }
+            }
+            port {
+                lappend held $line
+                if {$key eq "LAYER"} {
+                    if {[regexp {^(Metal[1-5]|TopMetal[12])$} $value]} {
+                        if {$value ni $metals} {
+                            lappend metals $value
+                        }
+                    } elseif {![regexp {^(Via[1-4]|TopVia[12])$} $value]} {
+                        error "PIN $pin has a shape on $value"
+                    }
+                } elseif {$key eq "END"} {
+                    set where pin
+                }
+            }
+            obs {
+                lappend out $line
+                if {$key eq "END"} {
+                    set where macro
+                }
+            }
+        }
+    }
+    if {$where ne "library" || $macros != 1} {
+        error "no complete MACRO $name"
+    }
+    return [join $out \n]\n
+}
+
+# one antenna line for each metal of the pin, as the kit writes them
+proc twg::pin_antenna {pin lines metals} {
+    set out {}
+    foreach line $lines {
+        if {![regexp {^(\s*)(ANTENNA(GATE|DIFF)AREA) (\S+) ;$} $line -> indent keyword -> area]} {
+            lappend out $line
+            continue
+        }
+        if {![llength $metals]} {
+            error "PIN $pin has $keyword but no metal"
+        }
+        foreach metal $metals {
+            lappend out "$indent$keyword $area LAYER $metal ;"
+        }
+    }
+    return $out
 }
 
 proc twg::cell {name width body {kind core}} {

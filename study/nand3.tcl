@@ -1,5 +1,7 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
+
 namespace eval nand3 {
     variable vectors {0 1 2 3 4 5 6 7}
 
@@ -29,71 +31,12 @@ namespace eval nand3 {
     variable low 0.1
 }
 
-# numbers
-proc nand3::number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "nand3: '$text' is not a number"
-    }
-    set value [expr {double($text)}]
-    if {$value != $value || abs($value) == Inf} {
-        error "nand3: '$text' is not a finite number"
-    }
-    return $value
-}
-
-proc nand3::positive {what value} {
-    if {[catch {number $value} number] || $number <= 0} {
-        error "nand3: $what '$value' is not a positive finite number"
-    }
-    return $number
-}
-
 # vector index 4*A + 2*B + C as the bits A B C
 proc nand3::bits {index} {
     if {![string is integer -strict $index] || $index < 0 || $index > 7} {
         error "nand3: vector '$index' is not between 0 and 7"
     }
     return [format %d%d%d [expr {$index >> 2 & 1}] [expr {$index >> 1 & 1}] [expr {$index & 1}]]
-}
-
-# ngspice results
-proc nand3::errors {log} {
-    set found {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\M} $line]
-                || [regexp -nocase {timestep too small|simulation\(s\) aborted|singular matrix|no convergence} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
-proc nand3::results {log names} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {![string match "nand3 *" $line]} {
-            continue
-        }
-        if {![regexp {^nand3 ([a-z0-9_]+) = (\S+)\s*$} $line -> name text]} {
-            error "nand3: unreadable result line '$line'"
-        }
-        if {$name ni $names} {
-            error "nand3: unexpected result '$name'"
-        }
-        if {[dict exists $values $name]} {
-            error "nand3: result '$name' is printed twice"
-        }
-        if {[catch {number $text} value]} {
-            error "nand3: result '$name' is '$text', not a finite number"
-        }
-        dict set values $name $value
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "nand3: result '$name' is missing"
-        }
-    }
-    return $values
 }
 
 # leakage
@@ -104,33 +47,22 @@ proc nand3::currents {amperes} {
     }
     set picoamperes {}
     foreach index $vectors current $amperes {
-        lappend picoamperes [expr {[positive "leakage current of vector $index" $current] * 1e12}]
+        lappend picoamperes [expr {[spice::positive nand3 "leakage current of vector $index" $current] * 1e12}]
     }
     return $picoamperes
 }
 
 proc nand3::leakage_sum {vdd picoamperes} {
     variable vectors
-    set vdd [positive "supply" $vdd]
+    set vdd [spice::positive nand3 "supply" $vdd]
     if {[llength $picoamperes] != [llength $vectors]} {
         error "nand3: [llength $picoamperes] leakage currents, expected exactly [llength $vectors]"
     }
     set sum 0.0
     foreach index $vectors current $picoamperes {
-        set sum [expr {$sum + $vdd * [positive "leakage current of vector $index" $current]}]
+        set sum [expr {$sum + $vdd * [spice::positive nand3 "leakage current of vector $index" $current]}]
     }
     return $sum
-}
-
-proc nand3::mean {values} {
-    if {![llength $values]} {
-        error "nand3: mean of no values"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + [number $value]}]
-    }
-    return [expr {$sum / [llength $values]}]
 }
 
 # the index of the least value, the lowest index among exactly equal ones, and how
@@ -143,7 +75,7 @@ proc nand3::argmin {values} {
     set least {}
     set index 0
     foreach value $values {
-        set value [positive "value $index" $value]
+        set value [spice::positive nand3 "value $index" $value]
         if {$least eq {} || $value < $least} {
             set least $value
             set found $index
@@ -161,7 +93,7 @@ proc nand3::argmin {values} {
 
 # delays
 proc nand3::delay {arc seconds window} {
-    set seconds [positive "delay of arc $arc" $seconds]
+    set seconds [spice::positive nand3 "delay of arc $arc" $seconds]
     if {$seconds >= $window} {
         error [format "nand3: delay of arc %s is %.6g ns, not shorter than its window of %.6g ns" \
             $arc [expr {$seconds * 1e9}] [expr {$window * 1e9}]]
@@ -173,7 +105,7 @@ proc nand3::delay {arc seconds window} {
 proc nand3::level {input moment volts vdd} {
     variable high
     variable low
-    set volts [number $volts]
+    set volts [spice::number $volts]
     if {$moment eq "middle"} {
         if {$volts > $low * $vdd} {
             error "nand3: with input $input toggling, Y is $volts V before the falling edge, not low"
@@ -198,7 +130,7 @@ proc nand3::worst_delay {delays} {
         if {![dict exists $delays $arc]} {
             error "nand3: no delay for arc $arc"
         }
-        set value [positive "delay of arc $arc" [dict get $delays $arc]]
+        set value [spice::positive nand3 "delay of arc $arc" [dict get $delays $arc]]
         if {$worst eq {} || $value > [lindex $worst 1]} {
             set worst [list $arc $value]
         }
@@ -208,8 +140,8 @@ proc nand3::worst_delay {delays} {
 
 # 1 pW times 1 ps is 1e-3 zJ
 proc nand3::pdp {leakage_pw delay_ps} {
-    set leakage_pw [positive "leakage power" $leakage_pw]
-    set delay_ps [positive "delay" $delay_ps]
+    set leakage_pw [spice::positive nand3 "leakage power" $leakage_pw]
+    set delay_ps [spice::positive nand3 "delay" $delay_ps]
     return [expr {$leakage_pw * $delay_ps * 1e-3}]
 }
 
@@ -247,33 +179,6 @@ proc nand3::instance {name cell ports nets} {
     }
     lappend line $cell
     return [join $line]
-}
-
-proc nand3::supply {header} {
-    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header -> vdd]} {
-        error "nand3: the header sets no .param vdd"
-    }
-    return [positive "supply" $vdd]
-}
-
-# the kit's compiled models sit beside its model folder
-proc nand3::osdi_dir {header} {
-    if {![regexp -line {^\s*\.lib\s+(\S+cornerMOSlv\.lib)\s} $header -> library]} {
-        error "nand3: the header loads no cornerMOSlv.lib"
-    }
-    return [file join [file dirname [file dirname $library]] osdi]
-}
-
-proc nand3::spiceinit {osdi} {
-    set lines {
-        "set num_threads=1"
-        "set ng_nomodcheck"
-        "set norefvalue"
-    }
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi [file join $osdi $model.osdi]"
-    }
-    return [join $lines \n]\n
 }
 
 # decks
@@ -342,13 +247,13 @@ proc nand3::logic_errors {vdd levels} {
     variable vectors
     variable high
     variable low
-    set vdd [positive "supply" $vdd]
+    set vdd [spice::positive nand3 "supply" $vdd]
     if {[llength $levels] != [llength $vectors]} {
         error "nand3: [llength $levels] output levels, expected exactly [llength $vectors]"
     }
     set errors 0
     foreach index $vectors volts $levels {
-        set volts [number $volts]
+        set volts [spice::number $volts]
         if {$index == 7 ? $volts > $low * $vdd : $volts < $high * $vdd} {
             incr errors
         }
@@ -415,54 +320,13 @@ proc nand3::delay_deck {cell ports header netlist vdd} {
     return [join $lines \n]\n
 }
 
-# files and runs
-proc nand3::slurp {path} {
-    set file [open $path r]
-    try {
-        return [read $file]
-    } finally {
-        close $file
-    }
-}
-
-proc nand3::spill {path text} {
-    set file [open $path w]
-    try {
-        puts -nonewline $file $text
-    } finally {
-        close $file
-    }
-}
-
-# run one deck in dir and return the results it prints
-proc nand3::simulate {dir name text names} {
-    spill [file join $dir $name.sp] $text
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    try {
-        if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-            error "nand3: ngspice failed on $name.sp: $message"
-        }
-    } finally {
-        cd $here
-    }
-
-    set output [slurp $log]
-    set errors [errors $output]
-    if {[llength $errors]} {
-        error "nand3: ngspice reported in $log: [join $errors {; }]"
-    }
-    return [results $output $names]
-}
-
 # figures from the results of both decks
 proc nand3::leakage_figures {vdd results} {
     variable vectors
     set amperes [lmap name [leakage_names] {dict get $results $name}]
     set picoamperes [currents $amperes]
     set sum [leakage_sum $vdd $picoamperes]
-    set mean [mean [lmap current $picoamperes {expr {$vdd * $current}}]]
+    set mean [spice::mean nand3 [lmap current $picoamperes {expr {$vdd * $current}}]]
     lassign [argmin $picoamperes] least ties
 
     set figures [dict create]

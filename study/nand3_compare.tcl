@@ -26,9 +26,9 @@ namespace eval compare {
 
 proc compare::figures {path} {
     set figures [dict create]
-    foreach line [split [nand3::slurp $path] \n] {
+    foreach line [split [spice::slurp $path] \n] {
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
-            dict set figures $name [nand3::number $value]
+            dict set figures $name [spice::number $value]
         }
     }
     foreach name {leak_v6_pa delay_a_rise_ps delay_a_fall_ps} {
@@ -42,9 +42,9 @@ proc compare::figures {path} {
 proc compare::si {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {[regexp {^([-+0-9.eE]+)([fpnum])$} $text -> number prefix]} {
-        return [expr {[nand3::number $number] * [dict get $scale $prefix]}]
+        return [expr {[spice::number $number] * [dict get $scale $prefix]}]
     }
-    return [nand3::number $text]
+    return [spice::number $text]
 }
 
 # capacitance on Y: wiring, with the toggling input's coupling counted twice,
@@ -109,13 +109,13 @@ proc compare::main {} {
     set header [file join $run header.spice]
     set netlist [file join $run cells.spice]
     set figures [figures [file join $run command.log]]
-    lassign [nand3::subckt [nand3::slurp $netlist]] cell ports
+    lassign [nand3::subckt [spice::slurp $netlist]] cell ports
     if {$cell ne "nand3_base_lv" || $ports ne {A B C Y VDD VSS}} {
         error "compare: expected nand3_base_lv with ports A B C Y VDD VSS, found $cell $ports"
     }
-    set vdd [nand3::supply [nand3::slurp $header]]
+    set vdd [spice::supply [spice::slurp $header]]
     file mkdir $work
-    nand3::spill [file join $work .spiceinit] [nand3::spiceinit [nand3::osdi_dir [nand3::slurp $header]]]
+    spice::spill [file join $work .spiceinit] [spice::spiceinit [spice::osdi_dir [spice::slurp $header]]]
 
     # leakage at vector 110, one instance on its own
     set deck [join [list "nand3_base_lv leakage at A=1 B=1 C=0" \
@@ -124,7 +124,7 @@ proc compare::main {} {
         "xgate a b c y supply 0 nand3_base_lv" \
         .control "set num_threads=1" op "let leak = -i(vsupply)" \
         {echo "nand3 leak = $&leak"} .endc .end] \n]\n
-    set single [expr {[dict get [nand3::simulate $work single $deck leak] leak] * 1e12}]
+    set single [expr {[dict get [spice::run $work single $deck nand3 leak "nand3_base_lv single leakage"] leak] * 1e12}]
     set bench [dict get $figures leak_v6_pa]
     set leakage_error [expr {$bench / $single - 1.0}]
 
@@ -137,14 +137,14 @@ proc compare::main {} {
         .control "set num_threads=1" "dc vy 0 $vdd 0.01" \
         "meas dc full find i(vy) at=$vdd" "meas dc half find i(vy) at=$half" \
         {echo "nand3 full = $&full"} {echo "nand3 half = $&half"} .endc .end] \n]\n
-    set stack [nand3::simulate $work stack $deck {full half}]
+    set stack [spice::run $work stack $deck nand3 {full half} "nand3_base_lv stack current"]
     set current [expr {-([dict get $stack full] + [dict get $stack half]) / 2.0}]
     if {$current <= 0} {
         error "compare: the stack carries no current toward VSS ($current A)"
     }
 
     # t = C dV / I for a step, then the ramp added in quadrature
-    lassign [capacitance [nand3::slurp $netlist] A] wiring junction gate
+    lassign [capacitance [spice::slurp $netlist] A] wiring junction gate
     set load $nand3::load
     set total [expr {$load + $wiring + $junction + $gate}]
     set step [expr {$total * $half / $current}]

@@ -26,7 +26,7 @@ proc table::slurp {path} {
     if {![file isfile $path]} {
         error "nand3_table: no file $path"
     }
-    nand3::slurp $path
+    spice::slurp $path
 }
 
 proc table::report {path} {
@@ -59,7 +59,7 @@ proc table::values {path} {
             error "nand3_table: $path line $number is unreadable: $line"
         }
         lassign $fields row where value
-        if {[catch {nand3::number $value} value]} {
+        if {[catch {spice::number $value} value]} {
             error "nand3_table: $path line $number: $value"
         }
         dict set values $row $where $value

@@ -30,16 +30,16 @@ foreach folder $folders {
         puts stderr "$folder lacks header.spice or cells.spice"
         exit 1
     }
-    lassign [nand3::subckt [nand3::slurp $netlist]] cell ports
-    set vdd [nand3::supply [nand3::slurp $header]]
+    lassign [nand3::subckt [spice::slurp $netlist]] cell ports
+    set vdd [spice::supply [spice::slurp $header]]
     set dir [file join $work [file tail [file dirname $folder]] [file tail $folder]]
     file mkdir $dir
-    nand3::spill [file join $dir .spiceinit] [nand3::spiceinit [nand3::osdi_dir [nand3::slurp $header]]]
+    spice::spill [file join $dir .spiceinit] [spice::spiceinit [spice::osdi_dir [spice::slurp $header]]]
 
     set results {}
     foreach {name setting} [list plain $options tight $tighter] {
-        lappend results [nand3::simulate $dir $name \
-            [nand3::leakage_deck $cell $ports $header $netlist $vdd $setting] [nand3::leakage_names]]
+        lappend results [spice::run $dir $name \
+            [nand3::leakage_deck $cell $ports $header $netlist $vdd $setting] nand3 [nand3::leakage_names] "$cell $name leakage"]
     }
     lassign $results plain tight
     set largest 0.0

@@ -119,6 +119,47 @@ test build-1.3 "a cell without a layout procedure fails" -body {
     list [build $dir ihp-sg13g2 twg_nosuch] [errors $dir] [written $dir]
 } -match glob -result {1 {*no layout procedure for twg_nosuch} {}}
 
+# pin name to the lines of its block in a LEF text
+proc lef_pins {text} {
+    set pins {}
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN (\S+)$} $line -> pin]} {
+            continue
+        }
+        if {$line eq "  END $pin"} {
+            set pin ""
+        } elseif {$pin ne ""} {
+            dict lappend pins $pin [string trim $line]
+        }
+    }
+    return $pins
+}
+
+# each pin's SHAPE, LAYER and ANTENNA lines
+proc lef_summary {text} {
+    set summary {}
+    dict for {pin lines} [lef_pins $text] {
+        lappend summary $pin [lsearch -all -inline -regexp $lines {^(SHAPE|LAYER|ANTENNA)}]
+    }
+    return $summary
+}
+
+# abstracts as the kit writes them
+test lef-1.1 "the inverter's pins are on Metal1, with antenna layers and abutting rails" -body {
+    set dir [workspace lef-inverter]
+    set status [build $dir ihp-sg13g2 twg_hvinv_1]
+    set text [read_file [file join $dir out lef twg_hvinv_1.lef]]
+    list $status [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [lef_summary $text]
+} -result {0 0 {A {{ANTENNAGATEAREA 0.402000 LAYER Metal1 ;} {LAYER Metal1 ;}} Y {{ANTENNADIFFAREA 0.326400 LAYER Metal1 ;} {LAYER Metal1 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}}}
+
+test lef-1.2 "the header's SLEEP is on Metal1 and its VDDV bar does not abut" -body {
+    set dir [workspace lef-header]
+    set status [build $dir ihp-sg13g2 twg_hdrsw_1]
+    set text [read_file [file join $dir out lef twg_hdrsw_1.lef]]
+    list $status [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [lef_summary $text]
+} -result {0 0 {SLEEP {{ANTENNAGATEAREA 0.960000 LAYER Metal1 ;} {LAYER Metal1 ;}} VDDV {{LAYER Metal1 ;} {LAYER Metal2 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}}}
+
 # draft cells through the driver
 test draft-1.1 "a good draft cell is written" -body {
     set dir [workspace draft-good]

@@ -15,7 +15,7 @@ proc workspace {name} {
 }
 
 proc case {name} {
-    nand3::slurp [file join $::cases $name]
+    spice::slurp [file join $::cases $name]
 }
 
 # exit code and output of a Tcl script run as its own process
@@ -66,19 +66,6 @@ proc close_to {a b} {
 
 set eight {48.1 34.3 31.1 31.2 34.0 29.4 29.1 135.1}
 set arcs {a_rise 110 a_fall 61 b_rise 132 b_fall 69 c_rise 149 c_fall 76}
-
-# numbers
-foreach {index text value} {1 1.5 1.5  2 -3e-12 -3e-12  3 4.81079E-11 4.81079e-11  4 .5 0.5  5 7 7.0} {
-    test number-1.$index "'$text' is read" -body {
-        nand3::number $text
-    } -result $value
-}
-
-foreach {index text} {1 {} 2 1.2.3 3 nan 4 inf 5 1e999 6 0x10 7 1,5 8 {1 2}} {
-    test number-2.$index "'$text' is not a finite number" -body {
-        nand3::number $text
-    } -returnCodes error -match glob -result "nand3: '$text' is not a*number"
-}
 
 # vectors
 foreach {index vector bits} {1 0 000 2 1 001 3 4 100 4 6 110 5 7 111} {
@@ -178,11 +165,11 @@ test leakage-1.3 "a zero supply" -body {
 } -returnCodes error -result "nand3: supply '0' is not a positive finite number"
 
 test mean-1.1 "mean" -body {
-    close_to [nand3::mean $eight] [expr {372.3 / 8}]
+    close_to [spice::mean nand3 $eight] [expr {372.3 / 8}]
 } -result 1
 
 test mean-1.2 "mean of nothing" -body {
-    nand3::mean {}
+    spice::mean nand3 {}
 } -returnCodes error -result "nand3: mean of no values"
 
 # delays
@@ -267,48 +254,6 @@ test pdp-1.3 "zero leakage" -body {
     nand3::pdp 0 100
 } -returnCodes error -result "nand3: leakage power '0' is not a positive finite number"
 
-# ngspice results
-test results-1.1 "every leakage result is read" -body {
-    set values [nand3::results [case nand3_leakage.log] [nand3::leakage_names]]
-    list [dict size $values] [dict get $values leak_v0_a] [dict get $values leak_v7_a]
-} -result {8 4.8e-11 1.35e-10}
-
-test results-1.2 "a garbled result line fails" -body {
-    nand3::results [case nand3_leakage_garbled.log] [nand3::leakage_names]
-} -returnCodes error -result "nand3: result 'leak_v5_a' is '2.94E-11.3', not a finite number"
-
-test results-1.3 "a missing result fails" -body {
-    nand3::results [case nand3_delay_missing.log] [nand3::delay_names]
-} -returnCodes error -result "nand3: result 'delay_b_fall_s' is missing"
-
-test results-1.4 "a failed measurement leaves an unreadable line" -body {
-    nand3::results [case nand3_delay_failed.log] [nand3::delay_names]
-} -returnCodes error -result "nand3: unreadable result line 'nand3 delay_c_fall_s = '"
-
-test results-1.5 "a result printed twice fails" -body {
-    nand3::results "nand3 leak_v0_a = 1e-12\nnand3 leak_v0_a = 1e-12" leak_v0_a
-} -returnCodes error -result "nand3: result 'leak_v0_a' is printed twice"
-
-test results-1.6 "an unexpected result fails" -body {
-    nand3::results "nand3 leak_v8_a = 1e-12" [nand3::leakage_names]
-} -returnCodes error -result "nand3: unexpected result 'leak_v8_a'"
-
-test results-1.7 "an empty log fails" -body {
-    nand3::results {} [nand3::leakage_names]
-} -returnCodes error -result "nand3: result 'leak_v0_a' is missing"
-
-test errors-1.1 "a clean log has no errors" -body {
-    nand3::errors [case nand3_delay.log]
-} -result {}
-
-test errors-1.2 "errors of a failed measurement are found" -body {
-    llength [nand3::errors [case nand3_delay_failed.log]]
-} -result 2
-
-test errors-1.3 "a stalled transient is found" -body {
-    nand3::errors "doAnalyses: TRAN:  Timestep too small; time = 1e-10"
-} -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-10}}
-
 # netlists and header
 test subckt-1.1 "a plain cell" -body {
     nand3::subckt [case nand3_plain.spice]
@@ -329,22 +274,6 @@ test subckt-1.4 "no subcircuit fails" -body {
 test subckt-1.5 "a missing port fails" -body {
     nand3::subckt ".subckt nand3_x A B Y VDD VSS\n.ends"
 } -returnCodes error -match glob -result "nand3: subcircuit nand3_x has ports 'A B Y VDD VSS', not those*"
-
-test supply-1.1 "vdd from the header" -body {
-    nand3::supply [case nand3_header.spice]
-} -result 1.2
-
-test supply-1.2 "a header without vdd fails" -body {
-    nand3::supply "* tt\n.temp 25"
-} -returnCodes error -result "nand3: the header sets no .param vdd"
-
-test osdi-1.1 "compiled models beside the kit's models" -body {
-    nand3::osdi_dir [case nand3_header.spice]
-} -result /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi
-
-test osdi-1.2 "a header without the lv models fails" -body {
-    nand3::osdi_dir "* tt\n.param vdd=1.2"
-} -returnCodes error -result "nand3: the header loads no cornerMOSlv.lib"
 
 # decks
 test deck-1.1 "leakage vectors in the port order, sleep devices off" -body {
@@ -373,7 +302,7 @@ test deck-1.5 "a port without a net fails" -body {
 
 # figures
 test figures-1.1 "leakage figures" -body {
-    set values [nand3::results [case nand3_leakage.log] [nand3::leakage_names]]
+    set values [spice::results [case nand3_leakage.log] nand3 [nand3::leakage_names]]
     set figures [nand3::leakage_figures 1.2 $values]
     list [close_to [dict get $figures leak_sum_pw] [expr {1.2 * 371.7}]] \
         [close_to [dict get $figures leak_mean_pw] [expr {1.2 * 371.7 / 8}]] \
@@ -381,7 +310,7 @@ test figures-1.1 "leakage figures" -body {
 } -result {1 1 6 1}
 
 test figures-1.2 "delay figures name the input edge" -body {
-    set values [nand3::results [case nand3_delay.log] [nand3::delay_names]]
+    set values [spice::results [case nand3_delay.log] nand3 [nand3::delay_names]]
     set figures [nand3::delay_figures 1.2 $values]
     lmap name {delay_a_rise_ps delay_a_fall_ps delay_c_rise_ps delay_ps} {
         format %.3f [dict get $figures $name]
@@ -389,7 +318,7 @@ test figures-1.2 "delay figures name the input edge" -body {
 } -result {110.000 61.000 150.000 150.000}
 
 test figures-1.3 "an output that never settles low fails" -body {
-    set values [nand3::results [case nand3_delay.log] [nand3::delay_names]]
+    set values [spice::results [case nand3_delay.log] nand3 [nand3::delay_names]]
     dict set values y_b_middle_v 0.2
     nand3::delay_figures 1.2 $values
 } -returnCodes error -result "nand3: with input b toggling, Y is 0.2 V before the falling edge, not low"
@@ -400,7 +329,7 @@ test figures-1.4 "integers print as integers" -body {
 
 # the bench with a stand-in for ngspice that replays logs from tests/cases
 set stub [workspace bin]
-nand3::spill [file join $stub ngspice] {#!/bin/sh
+spice::spill [file join $stub ngspice] {#!/bin/sh
 cat "$NAND3_LOGS/$(basename "$2" .sp).log"
 exit "${NAND3_EXIT:-0}"
 }
@@ -435,7 +364,7 @@ test bench-1.3 "a working gate has no logic errors" -body {
 
 test bench-1.2 "the decks include the header and netlist that signoff gives" -body {
     bench nand3_leakage.log nand3_delay.log
-    set deck [nand3::slurp [file join $scratch run leakage.sp]]
+    set deck [spice::slurp [file join $scratch run leakage.sp]]
     list [regexp -line "^\\.include [file join $cases nand3_header.spice]\$" $deck] \
         [regexp -line "^\\.include [file join $cases nand3_plain.spice]\$" $deck] \
         [file exists [file join $scratch run .spiceinit]]
@@ -443,20 +372,20 @@ test bench-1.2 "the decks include the header and netlist that signoff gives" -bo
 
 test bench-2.1 "a garbled leakage result fails the bench" -body {
     bench nand3_leakage_garbled.log nand3_delay.log
-} -result {1 {nand3: result 'leak_v5_a' is '2.94E-11.3', not a finite number}}
+} -match glob -result {1 {nand3_base_lv leakage: result 'leak_v5_a' is '2.94E-11.3', not a finite number, in */leakage.log}}
 
 test bench-2.2 "a missing delay result fails the bench" -body {
     bench nand3_leakage.log nand3_delay_missing.log
-} -result {1 {nand3: result 'delay_b_fall_s' is missing}}
+} -match glob -result {1 {nand3_base_lv delay: result 'delay_b_fall_s' is missing, in */delay.log}}
 
 test bench-2.3 "an ngspice error fails the bench" -body {
     lassign [bench nand3_leakage.log nand3_delay_failed.log] status output
-    list $status [string match "nand3: ngspice reported in *delay.log: Error: measure*" $output]
+    list $status [string match "nand3_base_lv delay: ngspice reported in *delay.log: Error: measure*" $output]
 } -result {1 1}
 
 test bench-2.4 "ngspice exiting with an error fails the bench" -body {
     lassign [bench nand3_leakage.log nand3_delay.log 1] status output
-    list $status [string match "nand3: ngspice failed on leakage.sp*" $output]
+    list $status [string match "nand3_base_lv leakage: ngspice failed on */leakage.sp*" $output]
 } -result {1 1}
 
 test bench-2.5 "without signoff's settings the bench fails" -body {
@@ -502,7 +431,7 @@ test logic-1.6 "seven levels fail" -body {
 
 test logic-1.7 "a garbled level fails" -body {
     nand3::logic_errors 1.2 {1.2 1.2 1.2 1.2 1.2 1.2 1.2 0.0.1}
-} -returnCodes error -result {nand3: '0.0.1' is not a number}
+} -returnCodes error -result {spice: '0.0.1' is not a number}
 
 test logic-1.8 "the deck turns the sleep devices on" -body {
     set deck [nand3::logic_deck nand3_sleep_lv {A B C SLEEP SLEEP_B Y VDD VSS} h.spice n.spice 1.2]
@@ -511,7 +440,7 @@ test logic-1.8 "the deck turns the sleep devices on" -body {
 
 test bench-2.7 "a missing output level fails the bench" -body {
     lindex [bench nand3_leakage.log nand3_delay.log 0 nand3_logic_missing.log] 1
-} -result {nand3: result 'y_v3_v' is missing}
+} -match glob -result {nand3_base_lv logic: result 'y_v3_v' is missing, in */logic.log}
 
 # table generator
 set generator [file join $root study nand3_table.tcl]
@@ -519,7 +448,7 @@ set generator [file join $root study nand3_table.tcl]
 test table-1.1 "a complete report gives the tables and the decision include" -body {
     set output [file join [workspace table] nand3.rst]
     lassign [run $generator [file join $cases nand3_report report.json] $output] status message
-    set text [nand3::slurp $output]
+    set text [spice::slurp $output]
     list $status \
         [string match "*generated by ``study/nand3_table.tcl``*signoff 1.6c on configuration nand3, verdict PARTIAL*" $text] \
         [lindex [split [string trim $text] \n] end] \

@@ -1,0 +1,357 @@
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+source [file join $root char liberty.tcl]
+
+# jobs of one cell at one corner, each {key job}; a job is as spice::pool takes it
+proc char::plan {cell views corner dir} {
+    variable cells
+    variable slews
+    variable loads
+    set kind [dict get $cells $cell kind]
+    set ports [dict get $views ports]
+    set vdd [dict get $corner vdd]
+    set header [dict get $corner header]
+    set netlist [dict get $views netlist]
+    set name [dict get $corner name]
+    set jobs {}
+
+    switch -- $kind {
+        logic - tie {
+            set inputs [dict get $views inputs]
+            lassign [leakage_deck $cell $ports $inputs [vectors $inputs] $vdd $header $netlist] text names
+            lappend jobs leakage [list [file join $dir $cell leakage] leakage $text char $names "$cell $name leakage"]
+        }
+        switch {
+            set switch [dict get $cells $cell switch]
+            set virtual [dict get $cells $cell virtual]
+            lassign [leakage_deck $cell $ports [list $switch] [vectors [list $switch]] $vdd $header $netlist $virtual $switch] text names
+            lappend jobs leakage [list [file join $dir $cell leakage] leakage $text char $names "$cell $name leakage"]
+            lassign [switch_deck $cell $ports $switch $virtual $vdd $header $netlist] text names
+            lappend jobs switch [list [file join $dir $cell switch] switch $text char $names "$cell $name $switch charge"]
+        }
+    }
+
+    if {$kind eq "logic"} {
+        variable probe_window
+        variable probe_step
+        set points [lmap load $loads {list [lindex $slews end] $load}]
+        dict for {output function} [dict get $cells $cell functions] {
+            foreach arc [arcs [dict get $views inputs] $function] {
+                lassign $arc pin sense sides
+                set side_index 0
+                foreach side $sides {
+                    lassign [arc_deck $cell $ports $pin $output $sense $side $points $probe_window $probe_step \
+                        $vdd $header $netlist] text names
+                    set run ${output}_${pin}_side${side_index}_probe
+                    lappend jobs [list probe $output $pin $side_index] \
+                        [list [file join $dir $cell $run] arc $text char $names "$cell $name $run"]
+                    incr side_index
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# the grid's jobs of one cell, one for each load with every slew in it, in
+# windows that the probes found; returns {key job} pairs and the windows by key
+proc char::plan_grid {cell views corner dir probes} {
+    variable cells
+    variable slews
+    variable loads
+    set ports [dict get $views ports]
+    set name [dict get $corner name]
+    set jobs {}
+    set windows [dict create]
+    if {[dict get $cells $cell kind] ne "logic"} {
+        return [list $jobs $windows]
+    }
+    dict for {output function} [dict get $cells $cell functions] {
+        foreach arc [arcs [dict get $views inputs] $function] {
+            lassign $arc pin sense sides
+            set side_index 0
+            foreach side $sides {
+                set probe [dict get $probes [list probe $output $pin $side_index]]
+                set column 0
+                foreach load $loads setting [windows "$cell $name ${output}_${pin}_side$side_index" $probe] {
+                    lassign $setting window step
+                    set points [lmap slew $slews {list $slew $load}]
+                    lassign [arc_deck $cell $ports $pin $output $sense $side $points $window $step \
+                        [dict get $corner vdd] [dict get $corner header] [dict get $views netlist]] text names
+                    set run ${output}_${pin}_side${side_index}_load$column
+                    set key [list arc $output $pin $side_index $column]
+                    lappend jobs $key [list [file join $dir $cell $run] arc $text char $names "$cell $name $run"]
+                    dict set windows $key $window
+                    incr column
+                }
+                incr side_index
+            }
+        }
+    }
+    return [list $jobs $windows]
+}
+
+# a cell's Liberty model from the results of its jobs, a dict by key
+proc char::reduce {cell views corner results windows} {
+    variable cells
+    variable slews
+    variable loads
+    set kind [dict get $cells $cell kind]
+    set vdd [dict get $corner vdd]
+    set name [dict get $corner name]
+    set model [dict create name $cell kind $kind area [dict get $views area] pins [dict create]]
+
+    switch -- $kind {
+        tap - filler {
+            dict set model cell_leakage 0
+            dict set model leakage {}
+            return $model
+        }
+        switch {
+            set switch [dict get $cells $cell switch]
+            dict set model switch $switch
+            dict set model virtual [dict get $cells $cell virtual]
+            set inputs [list $switch]
+        }
+        default {
+            set inputs [dict get $views inputs]
+        }
+    }
+
+    # leakage of each input state in pW, and the supply's power in W for energies
+    set states [vectors $inputs]
+    set values [dict get $results leakage]
+    set leakage {}
+    set power [dict create]
+    set index 0
+    foreach state $states {
+        incr index
+        set current [resolved "$cell $name leakage, state [when $state]" [dict get $values leak$index]]
+        dict set power $state [expr {$current * $vdd}]
+        lappend leakage [list [when $state] [expr {$current * $vdd * 1e12}]]
+    }
+    dict set model leakage $leakage
+    dict set model cell_leakage [spice::mean char [lmap state $leakage {lindex $state 1}]]
+
+    if {$kind eq "switch"} {
+        set charges [dict get $results switch]
+        set rise [expr {abs([spice::number [dict get $charges c1]]) / $vdd * 1e12}]
+        set fall [expr {abs([spice::number [dict get $charges c2]]) / $vdd * 1e12}]
+        dict set model pins $switch [dict create direction input switch_pin 1 \
+            capacitance [expr {($rise + $fall) / 2}] rise_capacitance $rise fall_capacitance $fall]
+        return $model
+    }
+
+    if {$kind eq "tie"} {
+        dict for {output function} [dict get $cells $cell functions] {
+            dict set model pins $output [dict create direction output function $function arcs {}]
+        }
+        return $model
+    }
+
+    # input capacitance at the grid's first slew and load, averaged over side states
+    set capacitance [dict create]
+    dict for {output function} [dict get $cells $cell functions] {
+        set arcs {}
+        foreach arc [arcs $inputs $function] {
+            lassign $arc pin sense sides
+            set tables [dict create]
+            set side_index 0
+            foreach side $sides {
+                set context "$cell $name ${output}_${pin}_side$side_index"
+                set rising [dict merge $side [dict create $pin 1]]
+                set falling [dict merge $side [dict create $pin 0]]
+                set grid [dict create]
+                for {set column 0} {$column < [llength $loads]} {incr column} {
+                    set key [list arc $output $pin $side_index $column]
+                    set values [dict get $results $key]
+                    set window [dict get $windows $key]
+                    set load [lindex $loads $column]
+                    set row 0
+                    foreach slew $slews {
+                        incr row
+                        set point [arc_point "$context load $column slew [expr {$row - 1}]" $values $row $load $sense $vdd \
+                            $window [dict get $power $rising] [dict get $power $falling]]
+                        dict set grid [expr {$row - 1}] $column $point
+                        if {$row == 1 && $column == 0} {
+                            dict lappend capacitance $pin [list [dict get $point charge_1] [dict get $point charge_2]]
+                        }
+                    }
+                }
+                for {set row 0} {$row < [llength $slews]} {incr row} {
+                    for {set column 0} {$column < [llength $loads]} {incr column} {
+                        set point [dict get $grid $row $column]
+                        foreach field {delay_rise slew_rise delay_fall slew_fall energy_rise energy_fall} {
+                            dict lappend tables "$field $side_index" [dict get $point $field]
+                        }
+                    }
+                }
+                incr side_index
+            }
+
+            # the slowest side state at each point; energy is the side states' mean
+            set entry [dict create related $pin sense $sense]
+            foreach {field kind} {delay_rise cell_rise slew_rise rise_transition delay_fall cell_fall slew_fall fall_transition} {
+                dict set entry $kind [greatest [lmap side [lsearch -all -inline -glob [dict keys $tables] "$field *"] {dict get $tables $side}]]
+            }
+            foreach {field kind} {energy_rise rise_power energy_fall fall_power} {
+                dict set entry $kind [mean_table [lmap side [lsearch -all -inline -glob [dict keys $tables] "$field *"] {dict get $tables $side}]]
+            }
+            lappend arcs $entry
+        }
+        set transitions [greatest [concat {*}[lmap arc $arcs {list [dict get $arc rise_transition] [dict get $arc fall_transition]}]]]
+        dict set model pins $output [dict create direction output function $function \
+            max_capacitance [max_capacitance $transitions] arcs $arcs]
+    }
+
+    set pins [dict create]
+    foreach pin $inputs {
+        if {![dict exists $capacitance $pin]} {
+            error "char: $cell $name: input $pin has no arc, so no capacitance"
+        }
+        set rise [expr {[spice::mean char [lmap pair [dict get $capacitance $pin] {lindex $pair 0}]] / $vdd * 1e12}]
+        set fall [expr {[spice::mean char [lmap pair [dict get $capacitance $pin] {expr {abs([lindex $pair 1])}}]] / $vdd * 1e12}]
+        dict set pins $pin [dict create direction input capacitance [expr {($rise + $fall) / 2}] \
+            rise_capacitance $rise fall_capacitance $fall]
+    }
+    dict set model pins [dict merge $pins [dict get $model pins]]
+    return $model
+}
+
+# the views of a cell that the characteriser reads
+proc char::views {root cell netlists} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "char: $cell is not a cell of char/cells.tcl"
+    }
+    set paths [dict create netlist [file join $netlists $cell.spice] \
+        cdl [file join $root cdl $cell.cdl] lef [file join $root lef $cell.lef]]
+    dict for {what path} $paths {
+        if {![file exists $path]} {
+            error "char: $cell: no $what at $path"
+        }
+    }
+    set ports [ports [spice::slurp [dict get $paths netlist]] $cell]
+    set directions [directions [spice::slurp [dict get $paths cdl]] $cell]
+    if {[lsort $ports] ne [lsort [dict keys $directions]]} {
+        error "char: $cell: netlist ports '$ports' differ from the CDL's PININFO '[dict keys $directions]'"
+    }
+    set inputs {}
+    foreach port $ports {
+        if {[dict get $directions $port] eq "input"} {
+            lappend inputs $port
+        }
+    }
+    dict create netlist [file normalize [dict get $paths netlist]] ports $ports inputs $inputs \
+        area [area [spice::slurp [dict get $paths lef]] $cell]
+}
+
+# results of jobs as a dict by cell and key
+proc char::run_jobs {results jobs keys workers} {
+    variable count
+    incr count [llength $jobs]
+    foreach key $keys value [spice::pool $jobs $workers] {
+        dict set results {*}$key $value
+    }
+    return $results
+}
+
+proc char::main {argv} {
+    variable count 0
+    set options [dict create -jobs 1 -kit {} -netlists build/extracted -work build/char -out {} \
+        -name {} -process {} -vdd {} -temp {} -corner {} -cells {}]
+    if {[llength $argv] % 2} {
+        error "char: options must be name value pairs"
+    }
+    foreach {option value} $argv {
+        if {![dict exists $options $option]} {
+            error "char: unknown option '$option', expected one of [dict keys $options]"
+        }
+        dict set options $option $value
+    }
+    dict for {option value} $options {
+        if {$value eq {}} {
+            error "char: $option is not given"
+        }
+    }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "char: -jobs '$jobs' is not a positive whole number of workers"
+    }
+    if {![regexp {^[a-z0-9_]+$} [dict get $options -corner]]} {
+        error "char: -corner '[dict get $options -corner]' is not a folder name"
+    }
+    set kit [dict get $options -kit]
+    set vdd [spice::positive char "supply" [dict get $options -vdd]]
+    set corner [dict create name [dict get $options -corner] vdd $vdd temp [dict get $options -temp]]
+    set text [spice::header $kit [dict get $options -process] $vdd [dict get $options -temp]]
+    foreach cell [dict get $options -cells] {
+        set views($cell) [views $::root $cell [dict get $options -netlists]]
+    }
+
+    # nothing is removed before every input has been read
+    set work [file normalize [file join [dict get $options -work] [dict get $corner name]]]
+    file delete -force $work
+    file mkdir $work
+    set header [file join $work header.spice]
+    spice::spill $header $text
+    dict set corner header $header
+
+    # every run folder gets the kit's compiled models on one thread
+    set spiceinit [spice::spiceinit [spice::osdi_dir $text]]
+
+    set all {}
+    set keys {}
+    foreach cell [dict get $options -cells] {
+        foreach {key job} [plan $cell $views($cell) $corner $work] {
+            file mkdir [lindex $job 0]
+            spice::spill [file join [lindex $job 0] .spiceinit] $spiceinit
+            lappend all $job
+            lappend keys [list $cell $key]
+        }
+    }
+
+    set started [clock milliseconds]
+    set results [run_jobs {} $all $keys [dict get $options -jobs]]
+
+    # the grid, in windows that the probes found
+    set all {}
+    set keys {}
+    set windows [dict create]
+    foreach cell [dict get $options -cells] {
+        set probes [expr {[dict exists $results $cell] ? [dict get $results $cell] : {}}]
+        lassign [plan_grid $cell $views($cell) $corner $work $probes] jobs cell_windows
+        dict set windows $cell $cell_windows
+        foreach {key job} $jobs {
+            file mkdir [lindex $job 0]
+            spice::spill [file join [lindex $job 0] .spiceinit] $spiceinit
+            lappend all $job
+            lappend keys [list $cell $key]
+        }
+    }
+    set results [run_jobs $results $all $keys [dict get $options -jobs]]
+
+    set models {}
+    foreach cell [dict get $options -cells] {
+        set cell_results [expr {[dict exists $results $cell] ? [dict get $results $cell] : {}}]
+        lappend models [reduce $cell $views($cell) $corner $cell_results [dict get $windows $cell]]
+    }
+    variable slews
+    variable loads
+    set out [dict get $options -out]
+    file mkdir [file dirname $out]
+    spice::spill $out.part [liberty::library [dict get $options -name] $corner $slews $loads $models]
+    file rename -force $out.part $out
+    puts [format "char: %s, %d cells, %d ngspice runs on %d workers, %.1f s" \
+        [file tail $out] [llength [dict get $options -cells]] $count [dict get $options -jobs] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,102 @@
+package require tcltest 2.5
+namespace import ::tcltest::test ::tcltest::cleanupTests
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests spice]
+source [file join $root char spice.tcl]
+
+proc case {name} {
+    spice::slurp [file join $::cases $name]
+}
+
+proc workspace {name} {
+    set dir [file join $::scratch $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+set leakage_names [lmap index {0 1 2 3 4 5 6 7} {string cat leak_v $index _a}]
+set delay_names {}
+foreach arc {a_rise a_fall b_rise b_fall c_rise c_fall} {
+    lappend delay_names delay_${arc}_s
+}
+foreach input {a b c} {
+    lappend delay_names y_${input}_start_v y_${input}_middle_v y_${input}_end_v
+}
+
+# numbers
+foreach {index text value} {1 1.5 1.5  2 -3e-12 -3e-12  3 4.81079E-11 4.81079e-11  4 .5 0.5  5 7 7.0} {
+    test number-1.$index "'$text' is read" -body {
+        spice::number $text
+    } -result $value
+}
+
+foreach {index text} {1 {} 2 1.2.3 3 nan 4 inf 5 1e999 6 0x10 7 1,5 8 {1 2}} {
+    test number-2.$index "'$text' is not a finite number" -body {
+        spice::number $text
+    } -returnCodes error -match glob -result "spice: '$text' is not a*number"
+}
+
+# ngspice results
+test results-1.1 "every leakage result is read" -body {
+    set values [spice::results [case nand3_leakage.log] nand3 $leakage_names]
+    list [dict size $values] [dict get $values leak_v0_a] [dict get $values leak_v7_a]
+} -result {8 4.8e-11 1.35e-10}
+
+test results-1.2 "a garbled result line fails" -body {
+    spice::results [case nand3_leakage_garbled.log] nand3 $leakage_names
+} -returnCodes error -result "spice: result 'leak_v5_a' is '2.94E-11.3', not a finite number"
+
+test results-1.3 "a missing result fails" -body {
+    spice::results [case nand3_delay_missing.log] nand3 $delay_names
+} -returnCodes error -result "spice: result 'delay_b_fall_s' is missing"
+
+test results-1.4 "a failed measurement leaves an unreadable line" -body {
+    spice::results [case nand3_delay_failed.log] nand3 $delay_names
+} -returnCodes error -result "spice: unreadable result line 'nand3 delay_c_fall_s = '"
+
+test results-1.5 "a result printed twice fails" -body {
+    spice::results "nand3 leak_v0_a = 1e-12\nnand3 leak_v0_a = 1e-12" nand3 leak_v0_a
+} -returnCodes error -result "spice: result 'leak_v0_a' is printed twice"
+
+test results-1.6 "an unexpected result fails" -body {
+    spice::results "nand3 leak_v8_a = 1e-12" nand3 $leakage_names
+} -returnCodes error -result "spice: unexpected result 'leak_v8_a'"
+
+test results-1.7 "an empty log fails" -body {
+    spice::results {} nand3 $leakage_names
+} -returnCodes error -result "spice: result 'leak_v0_a' is missing"
+
+test errors-1.1 "a clean log has no errors" -body {
+    spice::errors [case nand3_delay.log]
+} -result {}
+
+test errors-1.2 "errors of a failed measurement are found" -body {
+    llength [spice::errors [case nand3_delay_failed.log]]
+} -result 2
+
+test errors-1.3 "a stalled transient is found" -body {
+    spice::errors "doAnalyses: TRAN:  Timestep too small; time = 1e-10"
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-10}}
+
+# headers
+test supply-1.1 "vdd from the header" -body {
+    spice::supply [case nand3_header.spice]
+} -result 1.2
+
+test supply-1.2 "a header without vdd fails" -body {
+    spice::supply "* tt\n.temp 25"
+} -returnCodes error -result "spice: the header sets no .param vdd"
+
+test osdi-1.1 "compiled models beside the kit's models" -body {
+    spice::osdi_dir [case nand3_header.spice]
+} -result /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi
+
+test osdi-1.2 "a header without the lv models fails" -body {
+    spice::osdi_dir "* tt\n.param vdd=1.2"
+} -returnCodes error -result "spice: the header loads no cornerMOSlv.lib"
+
+cleanupTests
