@@ -248,12 +248,19 @@ proc char::views {root cell netlists} {
         area [area [spice::slurp [dict get $paths lef]] $cell]
 }
 
-# results of jobs as a dict by cell and key
-proc char::run_jobs {results jobs keys workers} {
+# results of planned {cell key job} triples, added to results by cell and key;
+# every run folder gets the kit's compiled models on one thread
+proc char::run_jobs {results planned spiceinit workers} {
     variable count
+    set jobs {}
+    foreach {cell key job} $planned {
+        file mkdir [lindex $job 0]
+        spice::spill [file join [lindex $job 0] .spiceinit] $spiceinit
+        lappend jobs $job
+    }
     incr count [llength $jobs]
-    foreach key $keys value [spice::pool $jobs $workers] {
-        dict set results {*}$key $value
+    foreach {cell key -} $planned value [spice::pool $jobs $workers] {
+        dict set results $cell $key $value
     }
     return $results
 }
@@ -299,39 +306,29 @@ proc char::main {argv} {
     spice::spill $header $text
     dict set corner header $header
 
-    # every run folder gets the kit's compiled models on one thread
     set spiceinit [spice::spiceinit [spice::osdi_dir $text]]
 
-    set all {}
-    set keys {}
+    set planned {}
     foreach cell [dict get $options -cells] {
         foreach {key job} [plan $cell $views($cell) $corner $work] {
-            file mkdir [lindex $job 0]
-            spice::spill [file join [lindex $job 0] .spiceinit] $spiceinit
-            lappend all $job
-            lappend keys [list $cell $key]
+            lappend planned $cell $key $job
         }
     }
-
     set started [clock milliseconds]
-    set results [run_jobs {} $all $keys [dict get $options -jobs]]
+    set results [run_jobs {} $planned $spiceinit [dict get $options -jobs]]
 
     # the grid, in windows that the probes found
-    set all {}
-    set keys {}
+    set planned {}
     set windows [dict create]
     foreach cell [dict get $options -cells] {
         set probes [expr {[dict exists $results $cell] ? [dict get $results $cell] : {}}]
         lassign [plan_grid $cell $views($cell) $corner $work $probes] jobs cell_windows
         dict set windows $cell $cell_windows
         foreach {key job} $jobs {
-            file mkdir [lindex $job 0]
-            spice::spill [file join [lindex $job 0] .spiceinit] $spiceinit
-            lappend all $job
-            lappend keys [list $cell $key]
+            lappend planned $cell $key $job
         }
     }
-    set results [run_jobs $results $all $keys [dict get $options -jobs]]
+    set results [run_jobs $results $planned $spiceinit [dict get $options -jobs]]
 
     set models {}
     foreach cell [dict get $options -cells] {

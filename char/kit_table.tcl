@@ -23,18 +23,9 @@ proc kit_table::cells {path} {
     return $cells
 }
 
-proc kit_table::pin {body name} {
-    foreach group [liberty::groups $body pin] {
-        if {[lindex $group 2 0] eq $name} {
-            return [lindex $group 3]
-        }
-    }
-    error "kit_table: no pin $name"
-}
-
 # delay and slew of the only arc of an inverter at the specify rule's point, in ps
 proc kit_table::arc {body slew load} {
-    set timing [lindex [liberty::groups [pin $body Y] timing] 0 3]
+    set timing [lindex [liberty::groups [liberty::named $body pin Y] timing] 0 3]
     set figures {}
     foreach kind {cell_rise cell_fall rise_transition fall_transition} {
         set tables [liberty::groups $timing $kind]
@@ -44,15 +35,6 @@ proc kit_table::arc {body slew load} {
         lappend figures $kind [expr {[specify::entry [liberty::read_table [lindex $tables 0]] $slew $load] * 1e3}]
     }
     return $figures
-}
-
-proc kit_table::leakage_when {body when} {
-    foreach group [liberty::groups $body leakage_power] {
-        if {[liberty::attribute [lindex $group 3] when] eq $when} {
-            return [liberty::attribute [lindex $group 3] value]
-        }
-    }
-    error "kit_table: no leakage_power when $when"
 }
 
 proc kit_table::rows {table} {
@@ -97,9 +79,9 @@ proc kit_table::main {kit} {
                 set body [dict get [set $side] $corner $cell]
                 switch $key {
                     area {set value [format %.3f [liberty::attribute $body area]]}
-                    capacitance {set value [format %.2f [expr {[liberty::attribute [pin $body A] capacitance] * 1e3}]]}
+                    capacitance {set value [format %.2f [expr {[liberty::attribute [liberty::named $body pin A] capacitance] * 1e3}]]}
                     leakage {set value [format %.4g [liberty::attribute $body cell_leakage_power]]}
-                    max_capacitance {set value [format %.1f [expr {[liberty::attribute [pin $body Y] max_capacitance] * 1e3}]]}
+                    max_capacitance {set value [format %.1f [expr {[liberty::attribute [liberty::named $body pin Y] max_capacitance] * 1e3}]]}
                     default {set value [format %.1f [dict get [arc $body $slew $load] $key]]}
                 }
                 lappend row $value
@@ -135,10 +117,10 @@ proc kit_table::main {kit} {
         set tt [dict get $ours tt $cell]
         set area [liberty::attribute $tt area]
         lappend table [list "``$cell``" [format %.2f $width] [format %.3f $area] [format %.3f [expr {$width / $area}]] \
-            [format %.2f [expr {[liberty::attribute [pin $tt SLEEP] capacitance] * 1e3}]] \
-            [format %.3g [leakage_when $tt SLEEP]] \
-            [format %.3g [leakage_when [dict get $ours ss $cell] SLEEP]] \
-            [bounded [leakage_when $tt !SLEEP] 1.2]]
+            [format %.2f [expr {[liberty::attribute [liberty::named $tt pin SLEEP] capacitance] * 1e3}]] \
+            [format %.3g [liberty::leakage_when $tt SLEEP]] \
+            [format %.3g [liberty::leakage_when [dict get $ours ss $cell] SLEEP]] \
+            [bounded [liberty::leakage_when $tt !SLEEP] 1.2]]
     }
     lappend lines {*}[rows $table]
     return [join $lines \n]\n

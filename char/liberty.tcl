@@ -361,3 +361,23 @@ proc liberty::read_table {group} {
     }
     return $result
 }
+
+# the body of the group TYPE (NAME) in a body
+proc liberty::named {body type name} {
+    foreach group [groups $body $type] {
+        if {[lindex $group 2 0] eq $name} {
+            return [lindex $group 3]
+        }
+    }
+    error "liberty: no $type $name"
+}
+
+# the value of a cell's leakage_power group of one when
+proc liberty::leakage_when {body when} {
+    foreach group [groups $body leakage_power] {
+        if {[attribute [lindex $group 3] when ""] eq $when} {
+            return [attribute [lindex $group 3] value]
+        }
+    }
+    error "liberty: no leakage_power when \"$when\""
+}

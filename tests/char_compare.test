@@ -13,7 +13,7 @@ if {[info exists env(PDK_ROOT)]} {
 } else {
     set kit /opt/pdk/ihp-sg13g2
 }
-set typical [file join $root lib twgate_typ_1p20V_25C.lib]
+set typical [lindex [liberty::parse [spice::slurp [file join $root lib twgate_typ_1p20V_25C.lib]]] 0 3]
 
 proc workspace {name header} {
     set dir [file join $::scratch $name]
@@ -22,35 +22,6 @@ proc workspace {name header} {
     spice::spill [file join $dir header.spice] $header
     spice::spill [file join $dir .spiceinit] [spice::spiceinit [spice::osdi_dir $header]]
     return $dir
-}
-
-# a cell's group in the committed typical Liberty
-proc cell_body {cell} {
-    set library [lindex [liberty::parse [spice::slurp $::typical]] 0 3]
-    foreach group [liberty::groups $library cell] {
-        if {[lindex $group 2 0] eq $cell} {
-            return [lindex $group 3]
-        }
-    }
-    error "no cell $cell in $::typical"
-}
-
-proc leakage_when {body when} {
-    foreach group [liberty::groups $body leakage_power] {
-        if {[liberty::attribute [lindex $group 3] when] eq $when} {
-            return [liberty::attribute [lindex $group 3] value]
-        }
-    }
-    error "no leakage_power when $when"
-}
-
-proc pin_body {body pin} {
-    foreach group [liberty::groups $body pin] {
-        if {[lindex $group 2 0] eq $pin} {
-            return [lindex $group 3]
-        }
-    }
-    error "no pin $pin"
 }
 
 proc within {measured reference tolerance} {
@@ -99,26 +70,26 @@ proc device_leakage {cell fingers vdd} {
 
 foreach {index cell fingers} {1 twg_hdrsw_1 4 2 twg_hdrsw_4 16} {
     test header-1.$index "$cell SLEEP capacitance agrees with an ac analysis within 5%" -body {
-        set listed [liberty::attribute [pin_body [cell_body $cell] SLEEP] capacitance]
+        set listed [liberty::attribute [liberty::named [liberty::named $typical cell $cell] pin SLEEP] capacitance]
         set second [ac_capacitance $cell 1.2]
         list [within $listed $second 0.05] [format %.2f [expr {$second * 1e3}]]
     } -match glob -result {1 *}
 
     test header-2.$index "$cell off leakage agrees with its $fingers schematic fingers within 10%" -body {
-        set listed [leakage_when [cell_body $cell] SLEEP]
+        set listed [liberty::leakage_when [liberty::named $typical cell $cell] SLEEP]
         set second [device_leakage $cell $fingers 1.2]
         list [within $listed $second 0.10] [format %.3f $second]
     } -match glob -result {1 *}
 }
 
 test header-3.1 "twg_hdrsw_4 leaks four times twg_hdrsw_1 when off, within 10%" -body {
-    within [leakage_when [cell_body twg_hdrsw_4] SLEEP] [expr {4 * [leakage_when [cell_body twg_hdrsw_1] SLEEP]}] 0.10
+    within [liberty::leakage_when [liberty::named $typical cell twg_hdrsw_4] SLEEP] [expr {4 * [liberty::leakage_when [liberty::named $typical cell twg_hdrsw_1] SLEEP]}] 0.10
 } -result 1
 
 # the specify rule: rise and fall are cell_rise and cell_fall at 0.0966 ns and
 # 0.0234 pF; the two differ, so swapped edges would not match
 test specify-1.1 "the committed twg_hvinv_1 model's delays are the rule's table entries" -body {
-    set timing [lindex [liberty::groups [pin_body [cell_body twg_hvinv_1] Y] timing] 0 3]
+    set timing [lindex [liberty::groups [liberty::named [liberty::named $typical cell twg_hvinv_1] pin Y] timing] 0 3]
     set rise [specify::entry [liberty::read_table [lindex [liberty::groups $timing cell_rise] 0]] 0.0966 0.0234]
     set fall [specify::entry [liberty::read_table [lindex [liberty::groups $timing cell_fall] 0]] 0.0966 0.0234]
     set model [spice::slurp [file join $root verilog twg_hvinv_1.v]]
