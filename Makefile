@@ -14,7 +14,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/twg_*.tcl))))
 STUDY := $(sort $(basename $(notdir $(wildcard layout/study/nand3_*.tcl))))
 MODELS := $(sort $(basename $(notdir $(wildcard verilog/twg_*.v))))
 FRAMEWORK := layout/twgate.tcl layout/study.tcl layout/build.tcl
-CHARACTERISER := char/characterise.tcl char/char.tcl char/cells.tcl char/liberty.tcl char/spice.tcl
+CHARACTERISER := char/characterise.tcl char/char.tcl char/cells.tcl char/liberty.tcl char/spice.tcl char/sequential.tcl
 
 # corners of the locked limits: process, supply, temperature and Liberty name
 CORNER_tt := tt 1.2 25 twgate_typ_1p20V_25C
@@ -55,6 +55,17 @@ study: $(STUDY:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/nand3_%.gds $(BUILD)/mag/nand3_%.mag &: layout/study/nand3_%.tcl $(FRAMEWORK)
 	$(call magic_cell,nand3_$*)
+
+# every row cell beside the neighbours that its row allows, through the kit's
+# DRC decks, JOBS runs at a time
+ABUTMENT = $(KLAYOUT) -b -r layout/abutment.py -rd cells="$(CELLS)" -rd gds_dir=$(BUILD)/gds \
+    -rd lef_dir=$(BUILD)/lef -rd kit=$(PDK_ROOT)/$(KIT) -rd out_dir=$(BUILD)/abutment \
+    -rd jobs=$(JOBS) -rd klayout_bin=$(KLAYOUT)
+
+.PHONY: abutment
+abutment: layout
+	$(call need,$(KLAYOUT),checking abutment)
+	@$(ABUTMENT)
 
 # the routed block, from the abstracts just built, so that it never refreshes
 # the committed ones; the flow writes its database last, so a failed run leaves none
@@ -117,7 +128,7 @@ $(foreach corner,tt ss,$(eval $(call corner_lib,$(corner))))
 # Verilog models with their specify blocks from the typical Liberty
 models: $(MODELS:%=$(BUILD)/verilog/%.v)
 
-$(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/$(word 4,$(CORNER_tt)).lib char/specify.tcl
+$(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/$(word 4,$(CORNER_tt)).lib char/specify.tcl $(CHARACTERISER)
 	@$(TCLSH) char/specify.tcl $(BUILD)/lib/$(word 4,$(CORNER_tt)).lib $(BUILD)/verilog $<
 
 # committed Liberty and models, refreshed only by these targets; signoff compares them with build/
@@ -128,9 +139,35 @@ lib: characterise
 verilog: models
 	cp $(MODELS:%=$(BUILD)/verilog/%.v) verilog/
 
-# the characterisation document's tables, from the committed Liberty
-kit-table:
-	$(TCLSH) char/kit_table.tcl $(PDK_ROOT)/$(KIT) doc/characterisation_table.rst
+# the characterisation document's tables, from the committed Liberty and, for
+# the retention flip-flop's sleep leakage, ngspice runs on its extracted netlist
+kit-table: $(BUILD)/extracted/stamp
+	$(call need,$(NGSPICE),the sleep leakage of the kit table)
+	$(TCLSH) char/kit_table.tcl $(PDK_ROOT)/$(KIT) $(BUILD)/extracted $(BUILD)/kit_table doc/characterisation_table.rst
+
+# charge that eight twg_rdff_1 draw from VDDV at a clock edge, beside eight of
+# the kit's flip-flops, both as extracted by signoff
+EDGE_NETLIST ?= $(BUILD)/extracted/twg_rdff_1.spice
+EDGE_REFERENCE ?= $(BUILD)/extracted/sg13g2_dfrbpq_1.spice
+
+$(BUILD)/extracted/sg13g2_dfrbpq_1.spice: $(BUILD)/extracted/stamp
+	$(call need,$(SIGNOFF),extracting the kit's flip-flop)
+	@mkdir -p $(BUILD)/logs $(BUILD)/extracted
+	@$(SIGNOFF) extract signoff/twgate.toml sg13g2_dfrbpq_1 > $(BUILD)/logs/extract_kit.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/logs/extract_kit.log; exit 1; }
+
+.PHONY: edge-charge
+edge-charge: $(BUILD)/extracted/stamp $(BUILD)/extracted/sg13g2_dfrbpq_1.spice
+	$(call need,$(NGSPICE),the edge charge report)
+	$(call need_kit,the edge charge report)
+	@mkdir -p $(BUILD)/logs
+	@echo "edge charge of $(EDGE_NETLIST)"
+	@$(TCLSH) char/edge_charge.tcl -kit $(PDK_ROOT)/$(KIT) -netlist $(EDGE_NETLIST) \
+	    -reference $(EDGE_REFERENCE) -jobs $(JOBS) \
+	    -corners "$(foreach corner,tt ss,$(corner) $(wordlist 1,3,$(CORNER_$(corner))))" \
+	    -work $(BUILD)/edge_charge -out doc/rdff_edge_charge.rst > $(BUILD)/logs/edge_charge.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/logs/edge_charge.log; exit 1; }
+	@cat $(BUILD)/logs/edge_charge.log
 
 tests:
 	$(TCLSH) tests/all.tcl
@@ -150,6 +187,8 @@ test: layout study block characterise models
 	@mkdir -p $(BUILD)/logs
 	@status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
+	$(ABUTMENT) > $(BUILD)/logs/abutment.log 2>&1 || status=1; \
+	cat $(BUILD)/logs/abutment.log; \
 	for config in twgate nand3; do \
 	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/logs/signoff.$$config.log 2>&1 || status=1; \
 	    cat $(BUILD)/logs/signoff.$$config.log; \
@@ -157,6 +196,7 @@ test: layout study block characterise models
 	$(TCLSH) study/nand3_compare.tcl || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	echo "verdicts:"; \
+	tail -n 1 $(BUILD)/logs/abutment.log; \
 	for config in twgate nand3; do tail -n 1 $(BUILD)/logs/signoff.$$config.log; done; \
 	exit $$status
 

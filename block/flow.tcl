@@ -52,6 +52,9 @@ foreach lef $cell_lefs {
 }
 read_liberty [file join $pdk lib sg13g2_stdcell_typ_1p20V_25C.lib]
 read_liberty [file join $root lib twgate_typ_1p20V_25C.lib]
+if {[[ord::get_db] findMaster twg_rdff_1] eq "NULL"} {
+    fail "no twg_rdff_1 among the abstracts in $::env(TWG_LEF_DIR)"
+}
 read_verilog [file join $root block $design.v]
 link_design $design
 source [file join $root flow twgate.tcl]
@@ -175,22 +178,35 @@ dict for {x pieces} $columns {
     odb::dbSBox_create $bridge $metal4 $x1 $low_top $x2 $high_bottom STRIPE
 }
 
+# pdngen draws no VDD in the domain, so the always-on VDD straps are carried
+# up through it to the core top, where the retention flip-flops join them
+set vdd [$block findNet VDD]
+set top [dbu $core_top]
+set straps {}
+foreach wire [$vdd getSWires] {
+    foreach box [$wire getWires] {
+        if {![$box isVia] && [$box getTechLayer] eq $metal4 && [$box yMax] < $top} {
+            lappend straps [list [$box xMin] [$box yMax] [$box xMax] $top]
+        }
+    }
+}
+set extension [odb::dbSWire_create $vdd ROUTED]
+foreach strap $straps {
+    odb::dbSBox_create $extension $metal4 {*}$strap STRIPE
+}
+
 # placement
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.35
 detailed_placement
-if {[catch {check_placement -verbose -report_file_name placement.rpt} message]} {
-    fail "placement is not legal: $message"
-}
+run check_twg_placement -domain GATED
 
 # twgate fillers first, because filler_placement would put kit fillers
 # between always-on cells
 run place_twg_fill -prefix a_fill_
 filler_placement {sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1}
 run connect_twg_supplies -domain GATED
-if {[catch {check_placement -verbose -report_file_name filled.rpt} message]} {
-    fail "placement after filling is not legal: $message"
-}
+run check_twg_placement -domain GATED
 
 # headers' VDDV bars up across the band to the lowest VDDV rail, on Metal2;
 # drawn after the placement checks, which take a wire over a pin for a blockage
@@ -215,15 +231,24 @@ foreach inst $headers {
     }
 }
 
+# retention flip-flops' VDD pins to the VDD straps
+run add_twg_vdd_straps
+
+# grid vias that the placer put cells under, after every special wire is drawn
+set repaired [run repair_twg_grid_vias]
+
 # routing, bounded by the router's own iteration counts
 set_routing_layers -signal Metal2-Metal5
-set_thread_count 4
+set_thread_count 2
 global_route -congestion_iterations 50
 detailed_route -droute_end_iter 64 -or_seed $seed -verbose 1
 set violations [detailed_route_num_drvs]
 if {$violations > 0} {
     fail "detailed routing left $violations violations"
 }
+
+# supply pins checked once more before anything is written
+run connect_twg_supplies -domain GATED
 
 # figures for the block's document
 set die [$block getDieArea]
@@ -237,6 +262,7 @@ dict for {master count} $counts {
     puts "twg_demo figures: $count $master"
 }
 report_design_area
+puts "twg_demo figures: grid via stacks removed $repaired"
 puts "twg_demo figures: router violations $violations"
 
 # the database is written last, under a temporary name, so that a failed run leaves none

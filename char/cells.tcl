@@ -12,5 +12,7 @@ namespace eval char {
         twg_fill_1  {kind filler}
         twg_fill_2  {kind filler}
         twg_fill_4  {kind filler}
+        twg_rdff_1  {kind retention clock CLK data D output Q save SAVE restore RESTORE
+                     primary VDDV backup VDD style balloon}
     }
 }

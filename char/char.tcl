@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] sequential.tcl]
 
 namespace eval char {
     # the kit's 7 by 7 grid: input slew (ns) by output load (pF)

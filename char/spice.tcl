@@ -110,6 +110,56 @@ proc spice::results {log prefix names} {
     return $values
 }
 
+# the last point of every vector of an ngspice raw file written as ASCII, by name
+proc spice::raw_values {text} {
+    set lines [split $text \n]
+    set count {}
+    set points {}
+    set names {}
+    set index 0
+    while {$index < [llength $lines]} {
+        set line [string trimright [lindex $lines $index]]
+        incr index
+        if {[regexp {^No\. Variables:\s*([0-9]+)$} $line -> count] || [regexp {^No\. Points:\s*([0-9]+)$} $line -> points]} {
+            continue
+        }
+        if {$line eq "Variables:"} {
+            if {$count eq {}} {
+                error "spice: the raw file lists variables before their count"
+            }
+            for {set variable 0} {$variable < $count} {incr variable} {
+                set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+                incr index
+                if {[llength $fields] < 3 || [lindex $fields 0] ne $variable} {
+                    error "spice: variable $variable of the raw file is '[join $fields]'"
+                }
+                lappend names [lindex $fields 1]
+            }
+        } elseif {$line eq "Values:"} {
+            break
+        }
+    }
+    if {![llength $names] || $points eq {} || $index >= [llength $lines]} {
+        error "spice: the raw file has no variables, point count or values"
+    }
+    set tokens [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
+    if {$points < 1 || [llength $tokens] != $points * ($count + 1)} {
+        error "spice: the raw file holds [llength $tokens] values for $points points of $count variables"
+    }
+    set last [expr {($points - 1) * ($count + 1)}]
+    if {[lindex $tokens $last] ne $points - 1} {
+        error "spice: the raw file's last point is numbered '[lindex $tokens $last]'"
+    }
+    set values [dict create]
+    foreach name $names text [lrange $tokens [expr {$last + 1}] end] {
+        if {[catch {number $text} value]} {
+            error "spice: $name is '$text' in the raw file, not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
 # headers
 proc spice::supply {header} {
     if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header -> vdd]} {

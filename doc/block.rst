@@ -4,10 +4,13 @@ Routed block
 ``twg_demo`` is a small block that places and routes every twgate row cell
 beside kit cells in a gated domain, so that the library is judged in a real
 layout. Its gated part is a four-bit shift register with a parity gate and a
-hold gate, built of ``sg13g2_stdcell`` cells on VDDV. Its always-on part is
-the switch control on VDD: two hv inverters buffer ``sleep`` onto both header
-switches, the tie cells drive the register's reset and a hold input, and two
-hv inverters return the register's outputs. The netlist is
+hold gate on VDDV. The first and last stages are ``sg13g2_dfrbpq_1``, and
+the two middle stages are the retention flip-flop ``twg_rdff_1``, whose
+balloon latches take true VDD. Its always-on part is the control on VDD:
+pairs of hv inverters buffer ``sleep`` onto both header switches and
+``save`` and ``restore`` onto the retention flip-flops, the tie cells drive
+the register's reset and a hold input, and two hv inverters return the
+register's outputs. The netlist is
 ``block/twg_demo.v``, and ``make block`` runs ``block/flow.tcl`` in OpenROAD
 and ``block/stream.py`` in KLayout. The flow makes the rows, taps, always-on
 fillers and supply connections with the library's OpenROAD procedures
@@ -30,6 +33,12 @@ of them stops.
    * - ``sleep``
      - input
      - turns both header switches off while high
+   * - ``save``
+     - input
+     - copies the middle stages into their balloon latches while high
+   * - ``restore``
+     - input
+     - drives the middle stages from their balloon latches while high
    * - ``q_n``
      - output
      - inverted output of the last stage, through the hold gate
@@ -57,9 +66,16 @@ the always-on cells.
 ``make_twg_rows``, given the part of the core below the domain as its
 always-on area, keeps the ``twg_aon`` rows there and the ``CoreSite`` rows in
 the domain, so that every row carries the rails of one supply only. The
-script adds the kit instances (named ``g_*``) to the domain's group, which
+script adds the gated instances (named ``g_*``) to the domain's group, which
 ``create_voltage_domain`` leaves empty. The global and detailed placers then
 keep each cell on rows of its own site.
+
+``twg_rdff_1`` is two rows high, with VSS on its outer rails and VDDV on the
+middle one, and its LEF allows only the mirror about its vertical axis
+(``SYMMETRY Y``). The detailed placer starts it on an unflipped row of the
+domain, and the placement checks below stop the flow if it does not, so it
+covers either ``ROW_6_GATED`` and ``ROW_7_GATED`` or ``ROW_8_GATED`` and
+``ROW_9_GATED``.
 
 The lowest gated row is flipped, so that its lower rail is VDDV, and the top
 always-on row is not, so that a header's VDDV strap leaves its bar upwards
@@ -70,8 +86,12 @@ Power
 -----
 
 ``connect_twg_supplies -domain GATED`` joins the supply pins by cell before
-pdngen and again after filling. The twgate cells keep VDD and VDDV, and the
-kit cells of the domain, its fillers included, take VDDV on their VDD pin.
+pdngen and again after filling, and checks them once more after routing.
+The twgate cells keep VDD and VDDV, and the kit cells of the domain, its
+fillers included, take VDDV on their VDD pin. The VDD pin of ``twg_rdff_1``
+therefore stays on VDD, and the flow stops if any such pin is on VDDV
+(design review, DR21) or if a retention flip-flop is left outside the
+domain.
 ``set_voltage_domain -name GATED -power VDD -switched_power VDDV`` makes
 pdngen draw the domain's Metal1 rails on VDDV. No power switch cell is given
 to pdngen, because the kit has none and the header switches are placed by
@@ -86,7 +106,9 @@ straps at a pitch of 20.16 µm.
      - How it reaches the cells
    * - VDD
      - always-on rails and Metal4 straps, with the block's VDD pins on the
-       straps at the die edge
+       straps at the die edge; the straps continue up through the domain,
+       and each retention flip-flop's Metal2 VDD pin is joined to the
+       nearest one by a Metal3 bar
    * - VDDV
      - gated rails and Metal4 straps, fed by a Metal2 strap from each
        header's VDDV bar across the band to the lowest gated rail, two a
@@ -100,6 +122,30 @@ pdngen stops every strap at the last rail of its own net in its domain, so
 the VSS straps of the two grids end on either side of the band. The script
 draws the missing Metal4 piece of each VSS column.
 
+pdngen draws no VDD in the gated grid, whether VDD is given to
+``add_pdn_stripe -nets`` there or as the domain's ``-secondary_power``. The
+script therefore carries each always-on VDD strap up to the top of the
+core. After the placement checks, ``add_twg_vdd_straps`` covers the VDD pin
+of every retention flip-flop with Metal2 and joins it to the nearest VDD
+strap by a Metal3 bar, with a Via2 on the pin and a Via3 on the strap. The
+bar runs on the track nearest the middle of the pin's tallest piece that
+touches no shape of another net (Using twgate in OpenROAD, section
+Procedures). The detailed router leaves these pins open without a message,
+so the bars are what joins the balloon latches to VDD.
+
+pdngen draws its via stacks before placement, and the detailed placer puts
+cells under them. A stack from a Metal1 rail to a Metal4 strap has Metal2
+and Metal3 pads, and ``twg_rdff_1`` has Metal2 across its middle rail, so a
+stack there shorts the cell's own wiring to the rail. In this block the
+VDDV stack at (12.24 µm, 30.24 µm) landed on the clock line of ``g_q2``,
+which the LVS of the routed block first showed as an internal node of
+``twg_rdff_1`` merged with VDDV. Once every special wire is drawn,
+``repair_twg_grid_vias`` removes each stack that touches a cell
+obstruction, a pin of another net or a special shape of another net, and
+the flow stops if a rail or strap would keep no stack. That stack is the
+only one it removes here, and the VDDV rail and strap keep their other
+two stacks each.
+
 Placement and filling
 ---------------------
 
@@ -108,6 +154,13 @@ spreads the others evenly, at most 30.72 µm apart, which keeps every Activ
 within 20 µm of a tie (LU.a, LU.b). The two headers are placed by the script
 in the top always-on row. Global and detailed placement then place the
 remaining cells.
+
+``check_twg_placement -domain GATED`` judges the placement after detailed
+placement and again after filling. It runs ``check_placement`` with the
+retention flip-flops taken out of the domain's group for the moment,
+because its region test rejects a legal cell two rows high, tests their
+region itself, and then checks every rail of every placed cell against the
+rail of the row under it, which ``check_placement`` does not do.
 
 The always-on rows are filled first by ``place_twg_fill`` with
 ``twg_fill_4``, ``twg_fill_2`` and ``twg_fill_1`` on computed sites, largest
@@ -132,8 +185,10 @@ kit's layer map and replaces each abstract by its GDS.
 Figures
 -------
 
-The figures below are printed by the flow (``build/block/flow.log``) of
-``make block``.
+The figures below are printed by the flow in a run of ``make block`` on the
+drawn cells (``build/block/flow.log``). ``signoff run signoff/twgate.toml
+--only routed`` on the GDS of that run passed, with 190 devices matched in
+LVS and no DRC violation.
 
 .. list-table::
    :header-rows: 1
@@ -144,18 +199,21 @@ The figures below are printed by the flow (``build/block/flow.log``) of
    * - die
      - 64.80 µm by 45.36 µm
    * - instances
-     - 180, of which 165 are taps and fillers
+     - 179, of which 160 are taps and fillers
    * - logic cells
-     - 8 always-on, 7 gated
+     - 12 always-on, 7 gated, of which 2 are ``twg_rdff_1``
    * - design area and utilisation
-     - 354 µm², 16 %
+     - 524 µm², 23 %
+   * - grid via stacks removed
+     - 1
    * - wire length
-     - 302 µm, 68 vias
+     - 438 µm, 81 vias
    * - router violations
      - 0
 
-``signoff run signoff/twgate.toml`` checks the block (check ``routed``): it
-uses every row cell as now drawn, and its GDS passes the kit's DRC and LVS.
+``signoff run signoff/twgate.toml`` checks the block (check ``routed``). The
+block must use every row cell as now drawn, and its GDS must pass the kit's
+DRC and LVS.
 
 The block keeps a band between the domains, so no always-on row meets a
 gated row along a shared VSS rail here. That meeting is left to the macro.

@@ -112,8 +112,130 @@ fillers are physical cells in the kit's form, with ``dont_touch``,
 ``dont_use`` and, for the fillers, ``is_filler_cell``. The inverter, the tie cells and the headers
 are marked ``always_on``.
 
-OpenSTA (``sta``) and Yosys read both files without a warning, so no
-attribute named here was left out.
+Retention flip-flop
+-------------------
+
+``twg_rdff_1`` is characterised as a sequential cell. Its clock and data
+pins, its output, its SAVE and RESTORE pins and its two supplies are named
+in ``char/cells.tcl``. Every run starts from a state: the levels of the
+inputs, the stored value and the value held in the balloon latch. A state is
+set once by a transient that clocks the balloon's value in and pulses SAVE,
+then clocks the stored value in and sets the inputs. The node voltages at
+its end are written by ngspice and become the ``.nodeset`` values of every
+later run from that state, so a run holds only the edges that it measures.
+The node names come from the simulator, so the characteriser works on the
+schematic and on the extracted netlist alike. The state run must leave Q
+within 1% of its rail, or the characteriser stops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Measurement
+   * - CLK to Q, ``rising_edge``
+     - the 7 by 7 grid of CLK slew and Q load, Q rising from a stored 0
+       with D at 1 and falling from a stored 1 with D at 0, each table entry
+       the slower of SAVE low and SAVE high
+   * - RESTORE to Q, ``combinational``
+     - the same grid of RESTORE slew and load, with CLK and SAVE low, Q
+       rising from a stored 0 with the balloon holding 1 and falling from a
+       stored 1 with the balloon holding 0, the slower of D low and D high
+   * - ``setup_rising``, ``hold_rising`` of D
+     - the kit's 4 by 4 grid of D slew and CLK slew, defined below
+   * - input ``capacitance``
+     - charge from the input's source over the swing at the smallest slew
+       with 1 fF on Q, as the input moves away from its level and back, the
+       mean over the four states of stored value and balloon with D at the
+       stored value
+   * - ``leakage_power``
+     - the power of every source (VDDV, VDD and the inputs) at the
+       operating point of each state, for every CLK, D and stored value with
+       SAVE and RESTORE low. ``cell_leakage_power`` is the mean of the eight
+       states.
+
+RESTORE stays low whenever CLK moves, because CLK and RESTORE high together
+drive the slave from both the master and the balloon. While CLK is low the
+slave is cut off from the master, so D can only slow the RESTORE arc
+through coupling. Q changes only at a rising RESTORE edge, but the arc is
+written as ``combinational`` and ``non_unate`` because Liberty has no form
+for a load from a second state. Each measured edge gets 20 ns after its ramp,
+and Q must then be within 1% of its new rail.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+The setup of an edge of D is the least time from D at half VDD to CLK at
+half VDD at which the flip-flop takes the new value. The hold of an edge
+of D is the least time from CLK at half VDD to D at half VDD, with the old
+value held before the clock edge, at which the flip-flop keeps the old
+value. A case passes when all of the following hold, with 1 fF on Q:
+
+* Q ends within 1% of the rail of the value to be stored, 3 ns after the
+  last edge.
+* After Q crosses half VDD it never swings back past half VDD by more than
+  10% of VDD.
+* Its CLK to Q delay is at most 10% longer than the delay with D far from
+  the clock edge.
+
+The constraint is found by bisection in a bracket that runs from D's ramp
+ending 0.3 ns before CLK's ramp starts to D's ramp starting 0.3 ns after
+CLK's ramp ends. The cell must pass at the far end, whose delay is the
+reference, and fail at the near end, or the characteriser stops. After
+nine halvings the passing end is written, so a table entry lies above the
+point that the definition gives by at most 1/512 of the bracket (1.3 ps at
+the smallest slews and 17.5 ps at the largest). The tables hold the
+greater of SAVE low and SAVE high. SAVE low is bisected first. SAVE high
+is then run at its result and bisected further only at grid points where it
+fails there.
+
+Liberty form
+~~~~~~~~~~~~
+
+The cell follows the kit's ``sg13g2_dfrbpq_1``: an ``ff (IQ,IQN)`` group
+with ``clocked_on : "CLK"`` and ``next_state : "D"``, Q with the function
+``IQ``, CLK with ``clock : true`` and D with ``nextstate_type : data``. Its
+supplies and pins are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Pin
+     - Liberty
+     - Reason
+   * - VDDV
+     - ``pg_pin``, ``primary_power``
+     - the gated supply of the flip-flop
+   * - VDD
+     - ``pg_pin``, ``backup_power``
+     - the true supply of the balloon latch and of the restore driver
+   * - VSS
+     - ``pg_pin``, ``primary_ground``
+     -
+   * - D, CLK, Q
+     - ``related_power_pin : VDDV``
+     - driven from and driving the gated domain
+   * - SAVE, RESTORE
+     - ``related_power_pin : VDD``, ``retention_pin (save, 0)`` and
+       ``retention_pin (restore, 0)``
+     - driven from always-on logic and held low through sleep. Both gate
+       hv devices on VDD, and RESTORE also gates the lv inverter that makes
+       its complement on VDDV and one device of the slave keeper.
+
+The cell is ``dont_use``, so that synthesis never maps an ordinary
+flip-flop onto it, and carries ``retention_cell : "balloon"``. Yosys's
+``dfflibmap`` does not pick it in any case, because of its extra inputs.
+It has no ``internal_power`` and no ``min_pulse_width``, because neither is
+characterised yet.
+
+Tools
+-----
+
+OpenSTA (``sta``) 3.1.0, OpenROAD's ``read_liberty`` and Yosys 0.69
+(``read_liberty -lib`` and a full read) read both files without a warning,
+so no attribute named here was left out, ``retention_cell`` and
+``retention_pin`` included.
 
 Verilog delays
 --------------
@@ -122,9 +244,20 @@ The hand-written models keep their function, and ``char/specify.tcl``
 replaces their specify block. The delay of a path ``(A => Y)`` is the pair
 of ``cell_rise`` and ``cell_fall`` entries of its arc in the typical
 Liberty at an input slew of 0.0966 ns and a load of 0.0234 pF, the second
-index of each, in ns to three decimals. A cell without arcs has no specify
-block. ``twg_tap`` and the fillers have empty modules, as the kit's do, so
-that a routed netlist simulates.
+index of each, in ns to three decimals. An arc from a clock becomes an
+edge-sensitive path, ``(posedge CLK => (Q : D))``, from the same entries.
+Each edge of a constrained pin gets a ``$setuphold`` against the clock's
+rising edge, with the ``rise_constraint`` or ``fall_constraint`` entries of
+its setup and hold tables at 0.0186 ns on both pins, the first index, and
+with the model's ``notifier`` register. A model with timing checks must
+declare ``reg notifier``, or the generator stops. A cell without arcs has
+no specify block. ``twg_tap`` and the fillers have empty modules, as the
+kit's do, so that a routed netlist simulates.
+
+The model of ``twg_rdff_1`` takes D at the rising edge of CLK, copies the
+state into its balloon register while SAVE is high, and drives the state
+from the balloon while RESTORE is high. CLK and RESTORE high together, and
+a setup or hold violation, leave the state unknown.
 
 Checks
 ------
@@ -132,23 +265,47 @@ Checks
 ``signoff run signoff/twgate.toml`` reads both files with OpenSTA and Yosys
 and simulates each arc again at grid points, with the input capacitance, the
 leakage states and the energy of ``twg_hvinv_1``; it does not simulate cells
-without arcs. ``tests/char_compare.test`` compares the figures that the
-sign-off does not simulate with a second simulation. The SLEEP capacitance
-of both headers agrees within 5% with the mean of a small-signal
-capacitance at 25 biases across the swing. The off leakage of each header
-agrees within 10% with its schematic fingers simulated on their own, and
-that of ``twg_hdrsw_4`` is four times that of ``twg_hdrsw_1`` within 10%.
-The specify delays of ``twg_hvinv_1`` are checked against their table
-entries, whose rise and fall differ, so swapped edges would fail.
-``tests/char.test`` tests the characteriser's procedures.
+without arcs. For ``twg_rdff_1`` it also checks setup and hold at one grid
+point each, where the cell must work at the table's value and be disturbed
+some way short of it. Its ``[[cell]]`` entry gives ``legal = "!(CLK &
+RESTORE)"`` for the drive conflict above. The sign-off's logic walk never
+raises RESTORE while the balloon holds a value other than the stored one,
+so it reports the RESTORE to Q arc as not simulated, and the restore
+function of the model and the transistors is left to the retention bench.
+
+``tests/char_compare.test`` compares the figures that the sign-off does not
+simulate with a second simulation. The SLEEP capacitance of both headers
+agrees within 5% with the mean of a small-signal capacitance at 25 biases
+across the swing. The off leakage of each header agrees within 10% with its
+schematic fingers simulated on their own, and that of ``twg_hdrsw_4`` is
+four times that of ``twg_hdrsw_1`` within 10%. For ``twg_rdff_1`` the D
+capacitance agrees within 10% with the small-signal capacitance averaged
+over the swing with CLK low. The setup of a rising and of a falling D at
+0.0186 ns on both pins is checked by transients that prime the flip-flop
+by its clock, with the definition above. The cell passes 5 ps after the
+table's value at both SAVE levels and fails 10 ps before it at one of them.
+The RESTORE to Q delay of both edges at 0.0966 ns and 23.4 fF agrees within
+5% with a transient that saves, clocks the other value in and restores. The specify delays of ``twg_hvinv_1`` and
+``twg_rdff_1`` are checked against their table entries, whose rise and
+fall differ, so swapped edges would fail. ``tests/char.test`` tests the
+characteriser's procedures, and runs the model of ``twg_rdff_1`` in Icarus
+Verilog through a save, a restore of a value other than the stored one, a
+save over an older value and a drive conflict.
 
 Results
 -------
 
 The tables below are generated by ``make kit-table`` from the committed
-Liberty files, which ``make characterise`` wrote on 2026-12-20 in 12.6 s
-(tt) and 11.2 s (ss) with two workers, and from the kit's Liberty files of
-the same corners.
+Liberty files, which ``make characterise`` wrote on 2026-12-21 in 183.9 s
+(tt) and 172.3 s (ss) with two workers on extracted netlists, and from the
+kit's Liberty files of the same corners. Every figure of a kit cell is read
+from the kit's Liberty. The sleep leakage of ``twg_rdff_1`` is not a Liberty
+figure. ``make kit-table`` simulates it on the same extracted netlist, with
+VDDV at 0 V, every input low and each value held in the balloon, as the
+power of every source over the last quarter of 1 ms, and the table gives
+the worse of the two values. The kit flip-flop keeps its bit only while
+powered, so its column repeats its leakage with the supplies on. The
+transient resolves power to about 0.01 pW.
 
 .. include:: characterisation_table.rst
 
@@ -158,3 +315,8 @@ times slower. Within the library's 2.5074 ns slew limit it drives
 23.4 fF at tt and only 1 fF at ss, so any always-on net with a real load
 needs a stronger driver, such as the planned ``twg_hvbuf_2`` and
 ``twg_slpdrv_4``.
+
+The retention flip-flop is 2.5 times the kit flip-flop's area. Its clock to
+Q at tt is 1.37 times the kit's, above the plan's goal of 1.2. It leaks less
+than the kit flip-flop with its supplies on, and in sleep the bit leaks
+about 2500 times less at tt and 66 times less at ss.

@@ -149,10 +149,9 @@ Second review of the plan
 -------------------------
 
 The cases below were filed against the architecture plan after the design
-review of the architecture. They were found by reading the plan. Every part
-they concern is not built yet, and each fix is a rule to be written into the
-part's description when it is built. Only DR16 could be checked in part
-before that, with one operating point of the header device.
+review of the architecture. They were found by reading the plan, before any part
+they concern was built, and each fix is a rule written into the part's
+description when it is built. The status column says which parts exist.
 
 .. list-table::
    :header-rows: 1
@@ -176,10 +175,17 @@ before that, with one operating point of the header device.
        VDDV settles, CLK is stopped low, and RESTORE is pulsed after that.
        The words 0x5A, 0xA5 and 0x5A run in one simulation, so that SAVE
        also overwrites opposite data.
-     - Spec rows ``rdff_retention`` and ``state_retained`` with that
-       sequence, and a planted fault that disconnects RESTORE, added with
-       the flip-flop.
-     - Not built yet, listed in ``signoff/pending``.
+       The cell bench also fails its run when Q does not show the
+       complement before RESTORE. Each sleep lasts 100 ms, because a
+       balloon latch on VDDV re-formed its old state after sleeps of up to
+       300 µs on the schematic at tt.
+     - ``rdff_retention`` (``benches/rdff_retention.sp``, spec row
+       ``rdff_retention``) in ``signoff run signoff/twgate.toml``, with the
+       faults ``restore_disconnected`` and ``balloon_on_vddv``. The
+       macro's ``state_retained`` row comes with the macro.
+     - Cell level built: the bench meets its row at tt and ss and both
+       faults are caught. The macro bench is listed in
+       ``signoff/pending``.
    * - DR14
      - high
      - The VDD NWell island of the flip-flop has no legal spacing to the
@@ -190,9 +196,14 @@ before that, with one operating point of the header device.
        ties.
      - ``twg_rdff_1`` is a double-height cell with VSS, VDDV and VSS rails,
        and its VDD island is placed around the middle rail.
-     - The ``abutment`` check of the flip-flop with kit cells, and the DRC
-       of the routed block.
-     - Not built yet, listed in ``signoff/pending``.
+     - ``make abutment`` (``layout/abutment.py``), which places
+       ``twg_rdff_1`` between kit cells on both sides in every flip, beside
+       itself and under kit rows across both VSS rails, and runs the kit's
+       decks; the DRC of the routed block in ``signoff run`` (check
+       ``routed``). signoff's own ``abutment`` check also pairs the
+       flip-flop with always-on cells, which no row does, so those items
+       are ``tool:`` rows in ``signoff/pending``.
+     - Built: the island keeps NW.b1 to every VDDV NWell in both checks.
    * - DR15
      - high
      - The IDLE bench cannot apply the complement vector to the macro it
@@ -302,10 +313,10 @@ in for parts not yet drawn.
      - ``tests/openroad.test``: supplies-1.1 (kit cells in the domain on
        VDDV, a stand-in ``twg_rdff_1`` and the twgate cells on VDD) and
        supplies-1.2 (a ``twg_rdff_1`` VDD pin on VDDV stops the
-       procedure). Later, the routed block's LVS with ``twg_rdff_1`` in it.
-     - The procedure and its tests pass (``tclsh tests/all.tcl``). The
-       block holds no ``twg_rdff_1`` yet, so its part waits for
-       ``plan:cell:twg_rdff_1``.
+       procedure), and the routed block's LVS (check ``routed``) with two
+       ``twg_rdff_1`` in the gated domain, their VDD pins strapped to VDD.
+     - Built: the procedure's tests pass and the routed block passes LVS
+       with the flip-flops' balloon latches on VDD.
    * - DR22
      - low
      - Below the template's NWell a full-height header's pMOS must stay

@@ -118,11 +118,152 @@ the other rail carries VDD in one and VDDV in the other. Along VSS, the kit's
 substrate ties stay 0.30 µm from the oxide (TGO.b), and the two NWells, on
 VDD and VDDV, are 3.52 µm apart (NW.b1, 1.8 µm).
 
-signoff's abutment check places every pair of always-on cells side by side
-and about both rails. It does not place kit cells beside ``twg_aon`` cells,
-and the routed block keeps a band of two rows between its domains, so no
-layout checks this meeting yet. The macro, whose always-on row shares the
-lower VSS rail of its gated rows, will be the first.
+signoff's abutment check places every pair of row cells side by side and
+about both rails, whatever their site. Once the library holds a cell on
+``CoreSite`` (``twg_rdff_1``), it also places kit cells beside every row cell,
+so always-on cells meet kit cells and the gated flip-flop side by side, which
+the rows never do, and those junctions break TGO.b, TGO.e, NW.c1 and NW.d1.
+The routed block keeps a band of two rows between its domains, so no layout
+checks an always-on row against a gated row along VSS yet. The macro, whose
+always-on row shares the lower VSS rail of its gated rows, will be the first.
+
+Gated double-height cell
+------------------------
+
+A cell that holds always-on devices in the gated domain is two ``CoreSite``
+rows high, with VSS rails at both edges and the VDDV rail in the middle. Kit
+cells abut it in the lower row (R0) and in the upper row (MX) on either side.
+Its LEF has SYMMETRY Y only, so that the detailed placer starts it on R0
+rows and never puts VDDV on a VSS rail. Heights are measured from the lower
+VSS rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Property
+     - Value
+     - Reason
+   * - SITE ``CoreSite``
+     - 0.48 µm by 7.56 µm, CLASS CORE, SYMMETRY Y
+     - two kit rows; the cell width is a whole number of sites
+   * - Metal1 rails
+     - 0.44 µm, VSS at 0 and 7.56 µm, VDDV at 3.78 µm
+     - the kit's rails in both rows
+   * - VDDV NWell
+     - 1.77 to 5.79 µm over the logic, ending at the cell side
+     - NW.d1 to the hv nMOS of an always-on cell beside it; a kit
+       neighbour's NWell (1.74 µm, 0.24 µm past its side) merges with it
+   * - VDDV tie
+     - Activ 3.63 to 3.93 µm, 0.24 µm inside the ends of its NWell
+     - NW.e; the tie stops where the VDDV NWell stops
+   * - substrate ties
+     - Activ from 0.15 µm below to 0.15 µm above each VSS rail, full width
+     - as in the kit's cells, so the cell needs no tap
+   * - VDD island
+     - NWell 1.8 µm from every VDDV NWell and 0.39 to 7.17 µm high
+     - NW.b1 to the cell's own well, to a kit neighbour's (so at least
+       2.04 µm from the cell side) and to the rows across both rails; NW.f
+       (0.24 µm) to the substrate ties under the rails
+   * - ThickGateOx
+     - 0.45 µm from both rails and 0.86 µm from both sides
+     - TGO.b to the ties of the rows across and TGO.e (0.90 µm) to a
+       cell's oxide across a rail; TGO.e to the oxide of an always-on cell
+       or tap beside it, which runs to its own side
+   * - VDD pin
+     - Metal2, 0.26 µm wide, over the full height on a 0.48 µm track
+     - one strap feeds a column; two tracks one site apart in rows above
+       each other keep M2.b (0.21 µm)
+
+The hv devices keep the always-on rules: hv nMOS 0.62 µm from every NWell
+(NW.d1), hv pMOS and the island's tie 0.62 µm inside the island (NW.c1,
+NW.e1) and every hv gate 0.34 µm inside the oxide (TGO.c). Magic grows the
+oxide around a 0.6 µm wide hv device by up to 0.58 µm, past the band that
+the cell asks for, so the hv nMOS beside the margin are 0.36 µm wide.
+
+``twg::gated_cell`` draws the rails, the VDDV NWell and tie over the spans
+it is given, the substrate ties and the VDD track, and refuses a width off
+the site grid, a well narrower than NW.a and a track off the Metal2 pitch.
+``twg::island`` and ``twg::oxide`` refuse an island or an oxide band that
+breaks the spacings in the table. The transistors are drawn as strips of
+diffusion with gates across (``twg::chain``) rather than from the kit's
+generators, because devices in series share their diffusion.
+
+In ``twg_rdff_1`` the lv flip-flop takes the left 8.50 µm: the slave latch,
+the s2 inverter and the rb inverter in the lower row, the output inverter,
+transmission gate, master latch and clock inverters in the upper row. The
+balloon latch takes the rest, with the island from x 10.34 to 13.78 µm. The
+island's pMOS sources and its tie meet on a Metal2 line over the left pMOS
+strip, and one Metal2 bar at y 3.00 µm joins that line to the VDD track at
+x 13.92 µm.
+
+Metal2 in the cell is vertical and short except that bar: s1, s2, cb and cp
+cross the middle rail, and m1, m2, cp and rb join their nMOS and pMOS
+drains where a Metal1 join would block the tracks between the rows of
+devices. The signal pins are on Metal1, each over at least one Metal2 track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Layer
+     - Place
+   * - D, CLK, Q
+     - Metal1
+     - upper row
+   * - SAVE
+     - Metal1
+     - right of the balloon latch, lower row
+   * - RESTORE
+     - Metal1
+     - lower row, between the slave latch and the balloon latch
+   * - VDDV
+     - Metal1
+     - the middle rail, SHAPE ABUTMENT
+   * - VDD
+     - Metal2
+     - the track at x 13.92 µm
+   * - VSS
+     - Metal1
+     - both outer rails, two ports that the level above joins
+
+Abutment
+--------
+
+``make abutment`` places the row cells beside the neighbours that their rows
+allow and runs the kit's KLayout decks on the result
+(``layout/abutment.py``). Cells are placed by the sizes of their abstracts,
+and a layout whose outline overlaps a neighbour's fails as well.
+
+The always-on array holds each ordered pair of always-on cells in each flip,
+with a tap on either side of the pair. The rows below and above it, flipped
+about VSS and VDD, hold the same pairs swapped. An always-on cell thus meets
+each of the others across both rails, and meets itself where a pair repeats
+one cell in one flip.
+
+The gated array holds ``twg_rdff_1`` in both flips between two kit cells in
+each of their flips, in both rows that it spans, and beside itself in each
+pair of flips. Kit rows meet the first part across both VSS rails. The second
+part meets the same pairs swapped across VSS, aligned above and one site to
+the right below. The kit cells are ``sg13g2_dfrbpq_1``, ``sg13g2_inv_1``,
+``sg13g2_fill_1`` and ``sg13g2_decap_4``, with the four whose NWell, GatPoly,
+Metal1, Activ or Cont come nearest their sides (``sg13g2_slgcp_1``,
+``sg13g2_and2_1``, ``sg13g2_o21ai_1`` and ``sg13g2_xor2_1``). Neither array
+puts a kit cell in an always-on row or an always-on cell in a gated row, and
+neither places an always-on row against a gated row along VSS.
+
+Each array is checked by ``ihp-sg13g2.drc`` with its default rules and by
+``sg13g2_maximal.drc``, both in deep mode. The kit's runner adds the second
+deck unless told not to, and only that deck holds TGO.b, TGO.e, NW.c1, NW.d1
+and pSD.k. Density rules are not run, because an array is not a finished
+tile. The check fails on any violation, with a line that names the rule and
+the two cells nearest it, and on a missing GDS or LEF, a deck that does not
+finish, or a report that is missing or cannot be read.
+
+signoff's abutment items come from the junctions described under "Meeting a
+gated row", which no row holds. They are therefore listed as open items whose
+reason starts with "tool:", and this check stands in for them.
 
 Cells
 -----
@@ -167,6 +308,10 @@ Cells
      - 0.48, 0.96, 1.92
      - 1.814, 3.629, 7.258
      - none
+   * - ``twg_rdff_1``
+     - 16.32
+     - 123.379
+     - 28 lv devices of the flip-flop, 16 hv devices of the balloon latch
 
 The header's unit is one pMOS finger of the full pMOS height, 0.60 µm wide,
 and ``twg_hdrsw_1`` holds four of them. Its gates are joined by a poly bar

@@ -14,6 +14,9 @@ proc twg::options {command arguments defaults} {
     }
     set options $defaults
     foreach {key value} $arguments {
+        if {![dict size $defaults]} {
+            error "$command: unknown option $key, the command takes none"
+        }
         if {![dict exists $defaults $key]} {
             error "$command: unknown option $key, expected [join [dict keys $defaults] {, }]"
         }
@@ -110,6 +113,64 @@ proc twg::overlap {a b} {
     expr {$x1 < $right && $left < $x2 && $y1 < $top && $bottom < $y2}
 }
 
+# shapes that overlap or only touch; either joins them in the GDS
+proc twg::touch {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b left bottom right top
+    expr {$x1 <= $right && $left <= $x2 && $y1 <= $top && $bottom <= $y2}
+}
+
+# a wire or via as {layer box} pairs, a via with every layer of its own
+proc twg::layer_boxes {shape} {
+    if {![$shape isVia]} {
+        return [list [list [[$shape getTechLayer] getName] [twg::box $shape]]]
+    }
+    set via [$shape getTechVia]
+    if {$via eq "NULL"} {
+        set via [$shape getBlockVia]
+    }
+    lassign [$shape getViaXY] x y
+    set boxes {}
+    foreach part [$via getBoxes] {
+        lassign [twg::box $part] x1 y1 x2 y2
+        lappend boxes [list [[$part getTechLayer] getName] \
+            [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]]
+    }
+    return $boxes
+}
+
+# obstructions and pins of a placed cell as {layer box net}; an obstruction
+# or an unconnected pin has no net
+proc twg::cell_shapes {inst} {
+    set transform [$inst getTransform]
+    lassign [$transform getOffset] dx dy
+    set flip [$transform getOrient]
+    set shapes {}
+    foreach obstruction [[$inst getMaster] getObstructions] {
+        foreach shape [twg::layer_boxes $obstruction] {
+            lassign $shape layer box
+            lassign $box x1 y1 x2 y2
+            switch $flip {
+                R0 {set box [list [expr {$dx + $x1}] [expr {$dy + $y1}] [expr {$dx + $x2}] [expr {$dy + $y2}]]}
+                MX {set box [list [expr {$dx + $x1}] [expr {$dy - $y2}] [expr {$dx + $x2}] [expr {$dy - $y1}]]}
+                MY {set box [list [expr {$dx - $x2}] [expr {$dy + $y1}] [expr {$dx - $x1}] [expr {$dy + $y2}]]}
+                R180 {set box [list [expr {$dx - $x2}] [expr {$dy - $y2}] [expr {$dx - $x1}] [expr {$dy - $y1}]]}
+                default {error "[$inst getName] has orientation $flip"}
+            }
+            lappend shapes [list $layer $box {}]
+        }
+    }
+    foreach iterm [$inst getITerms] {
+        set net [$iterm getNet]
+        set net [expr {$net eq "NULL" ? "" : [$net getName]}]
+        foreach shape [$iterm getGeometries] {
+            lassign $shape layer rect
+            lappend shapes [list [$layer getName] [twg::box $rect] $net]
+        }
+    }
+    return $shapes
+}
+
 # edge of a row that carries VSS: the lower one unless the row is flipped
 proc twg::vss_edge {row} {
     switch [$row getOrient] {
@@ -142,6 +203,101 @@ proc twg::place {block master name row x} {
     $inst setLocation $x [lindex [$row getOrigin] 1]
     $inst setPlacementStatus FIRM
     return $inst
+}
+
+proc twg::domain {command block domain} {
+    set group [$block findGroup $domain]
+    if {$group eq "NULL" || [$group getType] ne "VOLTAGE_DOMAIN" || [$group getRegion] eq "NULL"} {
+        error "$command: no voltage domain $domain with an area, create it with create_voltage_domain"
+    }
+    return $group
+}
+
+proc twg::region {group} {
+    set boxes {}
+    foreach boundary [[$group getRegion] getBoundaries] {
+        lappend boxes [twg::box $boundary]
+    }
+    return $boxes
+}
+
+# supply nets on the lower and upper edge of a row; rows in the domain carry VDDV
+proc twg::row_rails {row region} {
+    set power VDD
+    foreach box $region {
+        if {[twg::inside [twg::box [$row getBBox]] $box]} {
+            set power VDDV
+        }
+    }
+    if {[twg::vss_edge $row] eq "bottom"} {
+        return [list VSS $power]
+    }
+    return [list $power VSS]
+}
+
+# every placed cell in a flip its SYMMETRY allows, and every full-width Metal1
+# supply shape of it on a row edge that carries the pin's own net
+proc twg::rail_audit {block region} {
+    set rows {}
+    foreach row [$block getRows] {
+        lassign [twg::box [$row getBBox]] x1 y1 x2 y2
+        lassign [twg::row_rails $row $region] bottom top
+        lappend rows [list $x1 $y1 $x2 $y2 $bottom $top]
+    }
+
+    set wrong {}
+    foreach inst [$block getInsts] {
+        if {![$inst isPlaced]} {
+            lappend wrong "[$inst getName] is not placed"
+            continue
+        }
+        set master [$inst getMaster]
+        set flip [$inst getOrient]
+        set allowed [expr {$flip eq "R0"
+            || ($flip eq "MX" && [$master getSymmetryX])
+            || ($flip eq "MY" && [$master getSymmetryY])
+            || ($flip eq "R180" && [$master getSymmetryX] && [$master getSymmetryY])}]
+        if {!$allowed} {
+            lappend wrong "[$inst getName] ([$master getName]) is placed $flip, which its SYMMETRY does not allow"
+        }
+
+        lassign [twg::box [$inst getBBox]] left bottom right top
+        set edges {}
+        foreach row $rows {
+            lassign $row x1 y1 x2 y2 lower upper
+            if {$x1 < $right && $left < $x2 && $y1 >= $bottom && $y2 <= $top} {
+                dict lappend edges $y1 $lower
+                dict lappend edges $y2 $upper
+            }
+        }
+        foreach iterm [$inst getITerms] {
+            if {[[$iterm getMTerm] getSigType] ni {POWER GROUND}} {
+                continue
+            }
+            set pin [[$iterm getMTerm] getName]
+            foreach shape [$iterm getGeometries] {
+                lassign $shape layer rect
+                if {[$layer getName] ne "Metal1" || [$rect xMin] != $left || [$rect xMax] != $right} {
+                    continue
+                }
+                set y [expr {([$rect yMin] + [$rect yMax]) / 2}]
+                set where "[$inst getName] ([$master getName]) $pin rail at y = [twg::microns $block $y] um"
+                set net [$iterm getNet]
+                if {$net eq "NULL"} {
+                    lappend wrong "$where is not connected"
+                } elseif {![dict exists $edges $y]} {
+                    lappend wrong "$where lies on no row edge"
+                } else {
+                    foreach rail [lsort -unique [dict get $edges $y]] {
+                        if {$rail ne [$net getName]} {
+                            lappend wrong "$where is on [$net getName] but the row carries $rail there"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $wrong
 }
 
 # twg_aon rows in the always-on areas, CoreSite rows elsewhere
@@ -388,7 +544,8 @@ proc place_twg_fill {args} {
 }
 
 # supply pins by cell: twgate cells keep VDD and VDDV, kit cells in the domain
-# take VDDV on VDD; pins already connected are checked, never moved
+# take VDDV on VDD; pins already connected are checked, never moved, and a
+# twgate cell must sit in the domain that its site belongs to
 proc connect_twg_supplies {args} {
     set command connect_twg_supplies
     set options [twg::options $command $args {-domain {}}]
@@ -411,6 +568,7 @@ proc connect_twg_supplies {args} {
 
     set pending {}
     set wrong {}
+    set astray {}
     foreach inst [$block getInsts] {
         set master [[$inst getMaster] getName]
         set gated [dict exists $members [$inst getName]]
@@ -421,6 +579,18 @@ proc connect_twg_supplies {args} {
                 }
             }
         }
+
+        # a twgate cell of the kit's site has VDDV rails, an always-on one VDD rails
+        if {[string match twg_* $master]} {
+            set site [[$inst getMaster] getSite]
+            set site [expr {$site eq "NULL" ? "" : [$site getName]}]
+            if {$site eq $twg::kit_site && !$gated} {
+                lappend astray "[$inst getName] ($master) is outside $domain, where its VDDV rails would meet VDD"
+            } elseif {$site eq $twg::aon_site && $gated} {
+                lappend astray "[$inst getName] ($master) is in $domain, where its VDD rails would meet VDDV"
+            }
+        }
+
         foreach iterm [$inst getITerms] {
             set pin [[$iterm getMTerm] getName]
             switch $pin {
@@ -441,6 +611,9 @@ proc connect_twg_supplies {args} {
             }
         }
     }
+    if {[llength $astray]} {
+        error "$command: twgate cells in the wrong domain\n  [join $astray "\n  "]"
+    }
     if {[llength $wrong]} {
         error "$command: supply pins on the wrong net\n  [join $wrong "\n  "]"
     }
@@ -460,4 +633,413 @@ proc connect_twg_supplies {args} {
         $iterm setSpecial
     }
     return [expr {[llength $pending] / 2}]
+}
+
+# check_placement, then a region test and a rail audit; check_placement
+# counts rows in units of the cell's height in its own region test, which
+# rejects a legal cell taller than a row, so such cells leave their group
+# while it runs and get the region test here instead
+proc check_twg_placement {args} {
+    set command check_twg_placement
+    set options [twg::options $command $args {-domain {}}]
+    set block [twg::block $command]
+    set domain [dict get $options -domain]
+    set group [twg::domain $command $block $domain]
+    set region [twg::region $group]
+
+    set tall {}
+    foreach inst [$group getInsts] {
+        set master [$inst getMaster]
+        set site [$master getSite]
+        if {$site ne "NULL" && [$master getHeight] > [$site getHeight]} {
+            lappend tall $inst
+        }
+    }
+    foreach inst $tall {
+        $group removeInst $inst
+    }
+    set failed [catch {check_placement -verbose} message]
+    foreach inst $tall {
+        $group addInst $inst
+    }
+    if {$failed} {
+        error "$command: check_placement failed ($message), the cells are listed above"
+    }
+
+    set wrong {}
+    foreach inst $tall {
+        set inside 0
+        foreach box $region {
+            if {[twg::inside [twg::box [$inst getBBox]] $box]} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            lappend wrong "[$inst getName] ([[$inst getMaster] getName]) is not inside $domain"
+        }
+    }
+    lappend wrong {*}[twg::rail_audit $block $region]
+    if {[llength $wrong]} {
+        error "$command: cells placed wrongly\n  [join $wrong "\n  "]"
+    }
+    return [llength [$block getInsts]]
+}
+
+# Metal2 VDD pins of the gated twgate cells to the nearest VDD stripe on
+# Metal4, through a Metal3 bar; the detailed router leaves such pins open and
+# says nothing, so every one is joined here
+proc add_twg_vdd_straps {args} {
+    set command add_twg_vdd_straps
+    twg::options $command $args {}
+    set block [twg::block $command]
+    set tech [ord::get_db_tech]
+    foreach name {Metal2 Metal3 Metal4} {
+        set layer($name) [$tech findLayer $name]
+    }
+    foreach name {Via2_YX Via3_XY} {
+        set via($name) [$tech findVia $name]
+        if {$via($name) eq "NULL"} {
+            error "$command: no via $name in the technology"
+        }
+    }
+    set vdd [$block findNet VDD]
+    if {$vdd eq "NULL"} {
+        error "$command: no net VDD"
+    }
+    set grid [$block findTrackGrid $layer(Metal3)]
+    if {$grid eq "NULL"} {
+        error "$command: no Metal3 tracks, run make_tracks first"
+    }
+    set tracks [$grid getGridY]
+
+    # bar thickness and the reach of each via from the vias' own shapes
+    set reach 0
+    set thickness 0
+    foreach name {Via2_YX Via3_XY} {
+        foreach box [$via($name) getBoxes] {
+            set shape_layer [$box getTechLayer]
+            if {$shape_layer eq $layer(Metal3)} {
+                set reach [expr {max($reach, [$box xMax])}]
+                set thickness [expr {max($thickness, [$box yMax] - [$box yMin])}]
+            } elseif {$shape_layer eq $layer(Metal2)} {
+                set pin_width [expr {[$box xMax] - [$box xMin]}]
+                set pin_reach [$box yMax]
+            } elseif {$shape_layer eq $layer(Metal4)} {
+                set stripe_reach [$box yMax]
+            }
+        }
+    }
+    set stripe_reach [expr {max($stripe_reach, $thickness / 2)}]
+    set units [$block getDbUnitsPerMicron]
+    set step [$tech getManufacturingGrid]
+    set least [expr {[$layer(Metal3) getArea] * $units * $units / $thickness}]
+
+    # VDD stripes on Metal4
+    set stripes {}
+    foreach wire [$vdd getSWires] {
+        foreach box [$wire getWires] {
+            if {![$box isVia] && [$box getTechLayer] eq $layer(Metal4) && [$box getDY] > [$box getDX]} {
+                lappend stripes [twg::box $box]
+            }
+        }
+    }
+
+    # shapes of other nets on the layers of a bar and its vias
+    set foreign {}
+    foreach net [$block getNets] {
+        if {$net eq $vdd} {
+            continue
+        }
+        foreach swire [$net getSWires] {
+            foreach sbox [$swire getWires] {
+                set kind [expr {[$sbox isVia] ? "via" : "wire"}]
+                foreach shape [twg::layer_boxes $sbox] {
+                    lassign $shape shape_layer box
+                    if {$shape_layer in {Metal2 Metal3 Metal4}} {
+                        dict lappend foreign $shape_layer [list $box "a [$net getName] $kind"]
+                    }
+                }
+            }
+        }
+    }
+    foreach inst [$block getInsts] {
+        if {![$inst isPlaced]} {
+            continue
+        }
+        foreach shape [twg::cell_shapes $inst] {
+            lassign $shape shape_layer box net
+            if {$net ne "VDD" && $shape_layer in {Metal2 Metal3 Metal4}} {
+                set what [expr {$net eq "" ? "an obstruction" : "the $net pin"}]
+                dict lappend foreign $shape_layer [list $box "$what of [$inst getName]"]
+            }
+        }
+    }
+
+    set cells {}
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        set site [$master getSite]
+        if {![string match twg_* [$master getName]] || $site eq "NULL" || [$site getName] ne $twg::kit_site} {
+            continue
+        }
+        set iterm [$inst findITerm VDD]
+        if {$iterm eq "NULL"} {
+            continue
+        }
+        if {![$inst isPlaced]} {
+            error "$command: [$inst getName] is not placed"
+        }
+        set net [$iterm getNet]
+        if {$net eq "NULL" || [$net getName] ne "VDD"} {
+            set on [expr {$net eq "NULL" ? "no net" : [$net getName]}]
+            error "$command: [$inst getName] ([$master getName]) has VDD on $on, run connect_twg_supplies first"
+        }
+        set pin {}
+        foreach shape [$iterm getGeometries] {
+            lassign $shape shape_layer rect
+            if {$shape_layer eq $layer(Metal2) && ($pin eq {} || [$rect dy] > [lindex $pin 3] - [lindex $pin 1])} {
+                set pin [list [$rect xMin] [$rect yMin] [$rect xMax] [$rect yMax]]
+            }
+        }
+        if {$pin eq {}} {
+            error "$command: [$inst getName] ([$master getName]) has no VDD pin on Metal2"
+        }
+        lassign $pin x1 y1 x2 y2
+        if {$x2 - $x1 < $pin_width} {
+            error "$command: the VDD pin of [$inst getName] is [twg::microns $block [expr {$x2 - $x1}]] um wide,\
+                narrower than Via2_YX"
+        }
+
+        # the bar runs on the Metal3 track nearest the middle of the pin's
+        # tallest rectangle, the lower of two at equal distance, as Magic
+        # writes a pin crossed by a bar in pieces; a track whose bar or vias
+        # would touch a shape of another net is passed over, because the
+        # rail tracks carry the grid's via pads
+        set middle [expr {($y1 + $y2) / 2}]
+        set order {}
+        foreach track [lsort -integer $tracks] {
+            lappend order [list [expr {abs($track - $middle)}] $track]
+        }
+        set order [lsort -integer -index 0 $order]
+        set x [expr {($x1 + $x2) / 2 / $step * $step}]
+        set found {}
+        set blocked {}
+        foreach pair $order {
+            set y [lindex $pair 1]
+            if {$y - $pin_reach < $y1 || $y + $pin_reach > $y2} {
+                continue
+            }
+
+            # nearest stripe, the left one of two at equal distance
+            set column {}
+            foreach stripe [lsort -integer -index 0 $stripes] {
+                lassign $stripe left bottom right top
+                if {$bottom > $y - $stripe_reach || $top < $y + $stripe_reach} {
+                    continue
+                }
+                set centre [expr {($left + $right) / 2 / $step * $step}]
+                if {$column eq {} || abs($centre - $x) < abs($column - $x)} {
+                    set column $centre
+                }
+            }
+            if {$column eq {}} {
+                error "$command: no VDD stripe on Metal4 crosses y = [twg::microns $block $y] um for [$inst getName]"
+            }
+
+            # a short bar is lengthened on both sides to the layer's minimum area
+            set from [expr {min($x, $column) - $reach}]
+            set to [expr {max($x, $column) + $reach}]
+            if {$to - $from < $least} {
+                set grow [expr {int(ceil(($least - ($to - $from)) / 2.0 / $step)) * $step}]
+                incr from -$grow
+                incr to $grow
+            }
+            set shapes [list [list Metal3 [list $from [expr {$y - $thickness / 2}] $to [expr {$y + $thickness / 2}]]]]
+            foreach {name centre} [list Via2_YX $x Via3_XY $column] {
+                foreach box [$via($name) getBoxes] {
+                    lassign [twg::box $box] bx1 by1 bx2 by2
+                    lappend shapes [list [[$box getTechLayer] getName] \
+                        [list [expr {$centre + $bx1}] [expr {$y + $by1}] [expr {$centre + $bx2}] [expr {$y + $by2}]]]
+                }
+            }
+            set hit {}
+            foreach shape $shapes {
+                lassign $shape shape_layer box
+                if {![dict exists $foreign $shape_layer]} {
+                    continue
+                }
+                foreach other [dict get $foreign $shape_layer] {
+                    if {$hit eq {} && [twg::touch $box [lindex $other 0]]} {
+                        set hit "[lindex $other 1] on $shape_layer"
+                    }
+                }
+            }
+            if {$hit eq {}} {
+                set found [list $y $column $from $to]
+                break
+            }
+            if {$blocked eq {}} {
+                set blocked "at y = [twg::microns $block $y] um by $hit"
+            }
+        }
+        if {$found eq {} && $blocked eq {}} {
+            error "$command: the VDD pin of [$inst getName] does not reach the Metal3 track at\
+                y = [twg::microns $block [lindex $order 0 1]] um"
+        }
+        if {$found eq {}} {
+            error "$command: no Metal3 track within the VDD pin of [$inst getName] is clear of other nets,\
+                the nearest is blocked $blocked"
+        }
+        lappend cells [list $inst $pin $x {*}$found]
+    }
+
+    # drawn only once every cell has found its stripe
+    if {[llength $cells]} {
+        set swire [odb::dbSWire_create $vdd ROUTED]
+    }
+    foreach cell $cells {
+        lassign $cell inst pin x y column from to
+        odb::dbSBox_create $swire $layer(Metal2) {*}$pin STRIPE
+        odb::dbSBox_create $swire $layer(Metal3) $from [expr {$y - $thickness / 2}] $to [expr {$y + $thickness / 2}] STRIPE
+        odb::dbSBox_create $swire $via(Via2_YX) $x $y STRIPE
+        odb::dbSBox_create $swire $via(Via3_XY) $column $y STRIPE
+    }
+    return [llength $cells]
+}
+
+# pdngen draws its via stacks before placement and the detailed placer does
+# not see them, so a stack can short a cell's own Metal2, such as the clock
+# line across the middle rail of twg_rdff_1. A stack goes whole when one of
+# its vias touches a cell obstruction or a shape of another net, and a wire
+# that would keep no via stops the procedure before anything is removed.
+proc repair_twg_grid_vias {args} {
+    set command repair_twg_grid_vias
+    twg::options $command $args {}
+    set block [twg::block $command]
+
+    # cell shapes by layer, with the cell's outline for a first test
+    set cells {}
+    foreach inst [$block getInsts] {
+        if {![$inst isPlaced]} {
+            error "$command: [$inst getName] is not placed, run detailed_placement first"
+        }
+        set layers {}
+        foreach shape [twg::cell_shapes $inst] {
+            lassign $shape layer box net
+            dict lappend layers $layer [list $box $net]
+        }
+        lappend cells [list [twg::box [$inst getBBox]] "[$inst getName] ([[$inst getMaster] getName])" $layers]
+    }
+
+    # special wiring by layer as {kind key net box}: a wire by its index, a
+    # via by its stack, which is its net and centre
+    set wires {}
+    set stacks {}
+    set special {}
+    foreach net [$block getNets] {
+        set name [$net getName]
+        foreach swire [$net getSWires] {
+            foreach sbox [$swire getWires] {
+                if {[$sbox isVia]} {
+                    set kind via
+                    set key [list $name {*}[$sbox getViaXY]]
+                    dict lappend stacks $key $sbox
+                } else {
+                    set kind wire
+                    set key [llength $wires]
+                    lappend wires [list $name [[$sbox getTechLayer] getName] [twg::box $sbox]]
+                }
+                foreach shape [twg::layer_boxes $sbox] {
+                    lassign $shape layer box
+                    dict lappend special $layer [list $kind $key $name $box]
+                }
+            }
+        }
+    }
+
+    # what each special shape touches
+    set removed {}
+    set wrong {}
+    dict for {layer shapes} $special {
+        foreach shape $shapes {
+            lassign $shape kind key net box
+            if {$kind eq "via"} {
+                set where [format "%s via stack at (%s, %s) um" $net \
+                    [twg::microns $block [lindex $key 1]] [twg::microns $block [lindex $key 2]]]
+            } else {
+                set where [format "%s %s wire at (%s, %s) um" $net $layer \
+                    [twg::microns $block [lindex $box 0]] [twg::microns $block [lindex $box 1]]]
+            }
+            set touched {}
+            foreach cell $cells {
+                lassign $cell outline owner layers
+                if {![twg::touch $box $outline] || ![dict exists $layers $layer]} {
+                    continue
+                }
+                foreach pair [dict get $layers $layer] {
+                    lassign $pair other other_net
+                    if {$other_net ne $net && [twg::touch $box $other]} {
+                        lappend touched [expr {$other_net eq "" ? "an obstruction of $owner" : "the $other_net pin of $owner"}]
+                    }
+                }
+            }
+            foreach other [dict get $special $layer] {
+                lassign $other other_kind other_key other_net other_box
+                if {$other_net ne $net && [twg::touch $box $other_box] && ($kind eq "via" || $other_kind eq "wire")} {
+                    lappend touched "a $other_net $other_kind"
+                }
+            }
+            if {![llength $touched]} {
+                continue
+            }
+            if {$kind eq "wire"} {
+                lappend wrong "$where touches [lindex $touched 0] on $layer"
+            } elseif {![dict exists $removed $key]} {
+                dict set removed $key "$where, which touches [lindex $touched 0] on $layer"
+            }
+        }
+    }
+
+    # every wire that had a via keeps one
+    set kept {}
+    set lost {}
+    dict for {layer shapes} $special {
+        foreach shape $shapes {
+            lassign $shape kind key net box
+            if {$kind ne "via"} {
+                continue
+            }
+            set index 0
+            foreach wire $wires {
+                lassign $wire wire_net wire_layer wire_box
+                if {$wire_net eq $net && $wire_layer eq $layer && [twg::touch $box $wire_box]} {
+                    if {[dict exists $removed $key]} {
+                        dict set lost $index 1
+                    } else {
+                        dict set kept $index 1
+                    }
+                }
+                incr index
+            }
+        }
+    }
+    foreach index [lsort -integer [dict keys $lost]] {
+        if {![dict exists $kept $index]} {
+            lassign [lindex $wires $index] net layer box
+            lassign $box x1 y1 x2 y2
+            lappend wrong [format "the %s %s wire from (%s, %s) to (%s, %s) um would keep no via" $net $layer \
+                [twg::microns $block $x1] [twg::microns $block $y1] [twg::microns $block $x2] [twg::microns $block $y2]]
+        }
+    }
+    if {[llength $wrong]} {
+        error "$command: special wiring that cannot be repaired\n  [join [lsort -unique $wrong] "\n  "]"
+    }
+
+    dict for {key reason} $removed {
+        foreach sbox [dict get $stacks $key] {
+            odb::dbSBox_destroy $sbox
+        }
+        puts "$command: removed the $reason"
+    }
+    return [dict size $removed]
 }

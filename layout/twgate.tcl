@@ -21,14 +21,35 @@ namespace eval twg {
     variable pgate_bottom 2.39
     variable pgate_top 2.99
 
+    # gated double-height template on CoreSite rows: VSS, VDDV and VSS rails
+    variable gated_height 7.56
+    variable gated_nwell_bottom 1.77
+    variable kit_nwell_bottom 1.74
+    variable neighbour_well 0.24
+    variable tie_half 0.15
+    variable tie_pitch 0.48
+    variable tie_inset 0.24
+    variable track_pitch 0.48
+    variable track_width 0.26
+    variable well_space 1.80
+    variable tie_space 0.24
+    variable oxide_rail 0.45
+    variable oxide_side 0.86
+
     variable devices {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
-    variable layers {metal1 metal2 metal3 poly pc via1 via2 nwell psd psc nsd nsc}
+    variable layers {
+        metal1 metal2 metal3 poly pc via1 via2 nwell psd psc nsd nsc
+        ndiff pdiff ndiffc pdiffc hvndiff hvpdiff hvndiffc hvpdiffc hvnsd hvnsc
+    }
     variable grid 0.005
 
     variable cell ""
     variable width 0
     variable pins {}
     variable count 0
+    variable wells {}
+    variable oxide {}
+    variable implant {}
 }
 
 proc twg::require_kit {name} {
@@ -160,10 +181,11 @@ proc twg::hints {width} {
 
 # draw one always-on cell from body and write its mag, gds and lef
 # Magic renames a cell saved under a path, so each file is written from its folder
-proc twg::write {name {views {mag gds lef}}} {
+proc twg::write {name {views {mag gds lef}} {abutting {VDD VSS}}} {
     if {"lef" in $views} {
-        port VDD shape abutment
-        port VSS shape abutment
+        foreach port $abutting {
+            port $port shape abutment
+        }
     }
     set here [pwd]
     try {
@@ -358,7 +380,15 @@ proc twg::cell {name width body {kind core}} {
     property LEFsymmetry "X Y"
 
     # signal pins first, then VDD and VSS, as in the CDL
-    lappend pins {VDD inout power} {VSS inout ground}
+    number_ports {{VDD inout power} {VSS inout ground}}
+
+    write $name
+    return $name
+}
+
+proc twg::number_ports {supplies} {
+    variable pins
+    lappend pins {*}$supplies
     select top cell
     port makeall
     set index 0
@@ -369,9 +399,6 @@ proc twg::cell {name width body {kind core}} {
         port $pin use $use
     }
     select clear
-
-    write $name
-    return $name
 }
 
 # the hv nMOS and pMOS of the 1.44 um cells: gates joined at x 0.495 with the
@@ -426,4 +453,371 @@ proc twg::header {nf x} {
     set left [expr {$x + 0.15 + $pitch - 0.15}]
     set right [expr {$x + 0.15 + ($nf - 1) * $pitch + 0.15}]
     pin VDDV metal2 $left [expr {$middle - 0.15}] $right [expr {$middle + 0.15}] inout power
+}
+
+# separation of two rectangles {x1 y1 x2 y2}, zero where they touch or overlap
+proc twg::gap {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# rails, VDDV wells with their ties, substrate ties and the VDD track of a
+# gated cell; the VDDV tie stops NW.e short of the end of its well
+proc twg::gated_template {width wells track} {
+    variable rail_width
+    variable gated_height
+    variable gated_nwell_bottom
+    variable tie_half
+    variable tie_pitch
+    variable tie_inset
+    variable track_width
+    set half [expr {$rail_width / 2.0}]
+    set middle [expr {$gated_height / 2.0}]
+
+    foreach span $wells {
+        lassign $span left right
+        rect nwell $left $gated_nwell_bottom $right [expr {$gated_height - $gated_nwell_bottom}]
+        set first [expr {$left + $tie_inset}]
+        set last [expr {$right - $tie_inset}]
+        rect nsd $first [expr {$middle - $tie_half}] $last [expr {$middle + $tie_half}]
+        tie_contacts nsc $first $last $middle
+    }
+    foreach y [list 0 $gated_height] {
+        rect psd 0 [expr {$y - $tie_half}] $width [expr {$y + $tie_half}]
+        tie_contacts psc 0 $width $y
+    }
+
+    foreach {y net} [list 0 VSS $middle VDDV $gated_height VSS] {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        box 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        label $net c metal1
+    }
+    set left [expr {$track - $track_width / 2.0}]
+    set right [expr {$track + $track_width / 2.0}]
+    rect metal2 $left 0 $right $gated_height
+    box $left 0 $right $gated_height
+    label VDD c metal2
+}
+
+# tie contacts on the site grid, each 0.07 um inside the tie
+proc twg::tie_contacts {type first last y} {
+    variable tie_pitch
+    set start [expr {int(ceil(($first + 0.15) / $tie_pitch - 0.5 - 1e-9))}]
+    for {set index $start} {($index + 0.5) * $tie_pitch + 0.15 <= $last + 1e-9} {incr index} {
+        contact $type [expr {($index + 0.5) * $tie_pitch}] $y
+    }
+}
+
+# the VDD NWell island: NW.b1 clear of the cell's own VDDV wells, of a kit
+# neighbour's well, which reaches past the cell side, and of the wells of the
+# rows across both VSS rails; NW.f clear of the substrate ties under those
+# rails, which reach past the rail centre
+proc twg::island {x1 y1 x2 y2} {
+    variable wells
+    variable width
+    variable gated_height
+    variable gated_nwell_bottom
+    variable kit_nwell_bottom
+    variable neighbour_well
+    variable well_space
+    variable tie_half
+    variable tie_space
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            error "twgate: island coordinate '$value' is not a number"
+        }
+    }
+    set island [list $x1 $y1 $x2 $y2]
+    set top [expr {$gated_height - $gated_nwell_bottom}]
+    set kit_top [expr {$gated_height - $kit_nwell_bottom}]
+    set outside [expr {$width + 10.0}]
+    set wells_near {}
+    foreach span $wells {
+        lassign $span left right
+        lappend wells_near "VDDV well $left to $right" [list $left $gated_nwell_bottom $right $top]
+    }
+    lappend wells_near \
+        "left neighbour's well" [list -10.0 $kit_nwell_bottom $neighbour_well $kit_top] \
+        "right neighbour's well" [list [expr {$width - $neighbour_well}] $kit_nwell_bottom $outside $kit_top] \
+        "well of the row below" [list -10.0 -20.0 $outside [expr {-$kit_nwell_bottom}]] \
+        "well of the row above" [list -10.0 [expr {$gated_height + $kit_nwell_bottom}] $outside 30.0]
+    foreach {name other} $wells_near {
+        set space [gap $island $other]
+        if {$space < $well_space - 1e-6} {
+            error "twgate: island $x1 $y1 $x2 $y2 is [format %.3f $space] um from the $name, NW.b1 needs $well_space"
+        }
+    }
+    foreach y [list 0 $gated_height] {
+        set ties [list -10.0 [expr {$y - $tie_half}] $outside [expr {$y + $tie_half}]]
+        set space [gap $island $ties]
+        if {$space < $tie_space - 1e-6} {
+            error "twgate: island $x1 $y1 $x2 $y2 is [format %.3f $space] um from the substrate ties at y $y, NW.f needs $tie_space"
+        }
+    }
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# thick oxide over the always-on devices: TGO.b from the substrate ties of
+# the rows across both VSS rails and half of TGO.e from their oxide, and TGO.e
+# from either cell side, where an always-on cell or tap carries oxide to its
+# own side
+proc twg::oxide {x1 y1 x2 y2} {
+    variable oxide
+    variable width
+    variable gated_height
+    variable oxide_rail
+    variable oxide_side
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            error "twgate: oxide coordinate '$value' is not a number"
+        }
+    }
+    if {$y1 < $oxide_rail - 1e-6 || $y2 > $gated_height - $oxide_rail + 1e-6} {
+        error "twgate: oxide $y1 to $y2 comes within $oxide_rail um of a VSS rail"
+    }
+    if {$x1 < $oxide_side - 1e-6 || $x2 > $width - $oxide_side + 1e-6} {
+        error "twgate: oxide $x1 to $x2 comes within $oxide_side um of a cell side"
+    }
+    lappend oxide $x1 $y1 $x2 $y2
+}
+
+# pSD that Magic would leave out between strips, as a mask hint
+proc twg::implant {x1 y1 x2 y2} {
+    variable implant
+    lappend implant $x1 $y1 $x2 $y2
+}
+
+# a strip of diffusion with gates across it: tokens alternate nodes and gates,
+# a node is a label with a contact or - for none, a gate is {label width}; x y
+# is the start of the strip on the side that direction leaves from. Returns the
+# centre of each label along the strip, and its end as "end".
+proc twg::chain {type x y tokens {direction up}} {
+    set kinds {
+        n {ndiff ndiffc 0.13 0.18} p {pdiff pdiffc 0.13 0.18}
+        hvn {hvndiff hvndiffc 0.45 0.25} hvp {hvpdiff hvpdiffc 0.40 0.25}
+    }
+    if {![dict exists $kinds $type]} {
+        error "twgate: unknown chain type '$type'"
+    }
+    if {$direction ni {up down right left}} {
+        error "twgate: unknown chain direction '$direction'"
+    }
+    if {[llength $tokens] < 3 || [llength $tokens] % 2 == 0} {
+        error "twgate: a chain is node {gate width} node ..."
+    }
+    lassign [dict get $kinds $type] diff cut length space
+    foreach end [list [lindex $tokens 0] [lindex $tokens end]] {
+        if {[lindex $end 0] eq "-"} {
+            error "twgate: a chain must end on a contacted node"
+        }
+    }
+
+    # along the strip: gates and contacts from Cnt.c, Cnt.f and Gat.b. A node
+    # given as {label length} is stretched, with an end contact kept at the
+    # end and a middle one centred. Where the width changes, the wider
+    # diffusion starts Gat.d clear of the narrower gate and runs on for Act.c.
+    set pieces {}
+    set places {}
+    set at 0.0
+    set count [llength $tokens]
+    for {set index 0} {$index < $count} {incr index 2} {
+        lassign [lindex $tokens $index] node stretch
+        set before [expr {$index > 0 ? [lindex $tokens $index-1 1] : ""}]
+        set after [expr {$index + 1 < $count ? [lindex $tokens $index+1 1] : ""}]
+        foreach value [list $before $after] {
+            if {$value ne "" && (![string is double -strict $value] || $value < 0.15)} {
+                error "twgate: gate width '$value' is not a number of at least 0.15 um"
+            }
+        }
+        if {$stretch ne "" && ![string is double -strict $stretch]} {
+            error "twgate: node length '$stretch' is not a number"
+        }
+        if {$before eq ""} {
+            set before $after
+        }
+        if {$after eq ""} {
+            set after $before
+        }
+        set wide [expr {max($before, $after)}]
+        if {$node eq "-"} {
+            set span [expr {$before == $after ? $space : max($space, 0.30)}]
+            set start ""
+        } elseif {$index == 0} {
+            set span 0.34
+            set start 0.07
+        } elseif {$index + 1 == $count} {
+            set span 0.34
+            set start 0.11
+        } else {
+            set span [expr {$before == $after ? 0.38 : 0.41}]
+            set start [expr {$before < $after ? 0.14 : 0.11}]
+        }
+        if {$stretch ne "" && $stretch > $span} {
+            if {$start ne "" && $index > 0} {
+                set start [expr {$index + 1 < $count ? $start + ($stretch - $span) / 2.0 : $stretch - 0.23}]
+            }
+            set span $stretch
+        }
+        set end [expr {$at + $span}]
+        if {$before < $after} {
+            lappend pieces [list $at [expr {$at + 0.07}] $before] [list [expr {$at + 0.07}] $end $after]
+        } elseif {$before > $after} {
+            lappend pieces [list $at [expr {$end - 0.07}] $before] [list [expr {$end - 0.07}] $end $after]
+        } else {
+            lappend pieces [list $at $end $wide]
+        }
+        if {$start ne ""} {
+            set start [expr {$at + $start}]
+            lappend places $node [expr {$start + 0.08}] [list cut $start $wide]
+        }
+        set at $end
+        if {$index + 1 < $count} {
+            lassign [lindex $tokens $index+1] label gate
+            lappend pieces [list $at [expr {$at + $length}] $gate]
+            lappend places $label [expr {$at + $length / 2.0}] [list gate $at $gate]
+            set at [expr {$at + $length}]
+        }
+    }
+
+    # draw, mapping along and across the strip onto the layout
+    set sign [expr {$direction in {up right} ? 1 : -1}]
+    set map [list apply {{direction x y sign along1 across1 along2 across2} {
+        set a1 [expr {$y + $sign * $across1}]
+        set a2 [expr {$y + $sign * $across2}]
+        if {$direction in {right left}} {
+            set a1 [expr {$x + $sign * $across1}]
+            set a2 [expr {$x + $sign * $across2}]
+            return [list [expr {min($a1, $a2)}] [expr {$y + $along1}] [expr {max($a1, $a2)}] [expr {$y + $along2}]]
+        }
+        return [list [expr {$x + $along1}] [expr {min($a1, $a2)}] [expr {$x + $along2}] [expr {max($a1, $a2)}]]
+    }} $direction $x $y $sign]
+    foreach piece $pieces {
+        lassign $piece from to across
+        rect $diff {*}[{*}$map $from 0 $to $across]
+    }
+    set result {}
+    foreach {label centre shape} $places {
+        if {[dict exists $result $label]} {
+            error "twgate: chain label '$label' is used twice"
+        }
+        set origin [expr {$direction in {right left} ? $y : $x}]
+        dict set result $label [expr {$origin + $centre}]
+        lassign $shape kind from across
+        if {$kind eq "gate"} {
+            rect poly {*}[{*}$map $from -0.18 [expr {$from + $length}] [expr {$across + 0.18}]]
+        } else {
+            rect $cut {*}[{*}$map $from 0.07 [expr {$from + 0.16}] [expr {$across - 0.07}]]
+            rect metal1 {*}[{*}$map [expr {$from - 0.05}] 0.02 [expr {$from + 0.21}] [expr {$across - 0.02}]]
+        }
+    }
+    dict set result end [expr {($direction in {right left} ? $y : $x) + $at}]
+    return $result
+}
+
+# draw one gated double-height cell from body on the template, with VDDV
+# wells over the spans of wells and the VDD pin on the Metal2 track at x track
+proc twg::gated_cell {name width wells track body} {
+    variable kit
+    variable seed
+    variable cell
+    variable pins
+    variable count
+    variable gated_height
+    variable track_pitch
+    variable track_width
+    variable oxide
+    variable implant
+    set ::twg::wells $wells
+    set ::twg::width $width
+
+    require_kit $kit
+    if {![regexp {^twg_[a-z0-9_]+$} $name]} {
+        error "twgate: cell name '$name' does not follow twg_<name>"
+    }
+    sites $width
+    foreach span $wells {
+        if {[llength $span] != 2 || ![string is double -strict [lindex $span 0]] || ![string is double -strict [lindex $span 1]]} {
+            error "twgate: well '$span' is not {left right}"
+        }
+        lassign $span left right
+        if {$left < 0 || $right > $width || $right - $left < 0.62} {
+            error "twgate: well $left to $right is not at least NW.a wide inside the cell"
+        }
+    }
+    if {![string is double -strict $track] || abs($track / $track_pitch - round($track / $track_pitch)) > 1e-6} {
+        error "twgate: VDD track at '$track' is not on the $track_pitch um Metal2 pitch"
+    }
+    if {$track - $track_width / 2.0 < 0 || $track + $track_width / 2.0 > $width} {
+        error "twgate: VDD track at $track is not inside the cell"
+    }
+    foreach dir {mag gds lef} {
+        if {![info exists ::twg::out($dir)]} {
+            error "twgate: no output folder set for $dir"
+        }
+    }
+
+    random seed $seed
+    set cell $name
+    set pins {}
+    set count 0
+    set oxide {}
+    set implant {}
+    load "${name}_draft" -silent
+    gated_template $width $wells $track
+    uplevel 1 $body
+
+    flatten $name
+    load $name -silent
+    property FIXED_BBOX "0 0 $width $gated_height"
+    if {[llength $oxide]} {
+        property MASKHINTS_THKOX $oxide
+    }
+    if {[llength $implant]} {
+        property MASKHINTS_PSD $implant
+    }
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry Y
+
+    number_ports {{VDDV inout power} {VDD inout power} {VSS inout ground}}
+    write $name {mag gds lef} {VDDV VSS}
+    return $name
+}
+
+# a poly contact with its pad; the metal runs on along x, or along y when told
+proc twg::poly_contact {x y {along x}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    contact pc $x $y
+    if {$along eq "x"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    }
+}
+
+# a Via1 with Metal1 and Metal2 pads long enough for the end rules
+proc twg::via {x y} {
+    via1 $x $y
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    }
+}
+
+# a wire of the given width through points x y x y ..., one rectangle per leg
+proc twg::wire {layer width args} {
+    if {[llength $args] < 4 || [llength $args] % 2} {
+        error "twgate: a wire needs two or more points"
+    }
+    set half [expr {$width / 2.0}]
+    for {set index 0} {$index + 3 < [llength $args]} {incr index 2} {
+        lassign [lrange $args $index $index+3] x1 y1 x2 y2
+        if {$x1 != $x2 && $y1 != $y2} {
+            error "twgate: wire leg $x1 $y1 to $x2 $y2 is not straight"
+        }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
 }

@@ -83,4 +83,175 @@ test stream-1.5 "a missing argument fails" -body {
     list $status [string match "*missing -rd out_gds, lef_files, gds_files, layer_map*" $output]
 } -result {1 1}
 
+
+# a tree in which block/flow.tcl routes another netlist, with the committed
+# abstracts and the stand-in for twg_rdff_1 unless told otherwise
+proc flow {name netlist {rdff_lef {}}} {
+    if {[auto_execok openroad] eq ""} {
+        error "openroad is not on PATH"
+    }
+    if {$rdff_lef eq {}} {
+        set rdff_lef [file join $::cases openroad_rdff_standin.lef]
+    }
+    set tree [file join $::scratch $name]
+    file delete -force $tree
+    file mkdir [file join $tree block] [file join $tree lef] [file join $tree abstracts] [file join $tree run]
+    file link -symbolic [file join $tree block flow.tcl] [file join $::root block flow.tcl]
+    file copy $netlist [file join $tree block twg_demo.v]
+    foreach folder {flow lib} {
+        file link -symbolic [file join $tree $folder] [file join $::root $folder]
+    }
+    file link -symbolic [file join $tree lef twg_aon_site.lef] [file join $::root lef twg_aon_site.lef]
+    foreach lef [glob [file join $::root lef twg_*.lef]] {
+        if {[file tail $lef] ni {twg_aon_site.lef twg_rdff_1.lef}} {
+            file link -symbolic [file join $tree abstracts [file tail $lef]] $lef
+        }
+    }
+    if {$rdff_lef ne "none"} {
+        file copy $rdff_lef [file join $tree abstracts twg_rdff_1.lef]
+    }
+
+    set status 0
+    set run [file join $tree run]
+    if {[catch {exec env PDK_ROOT=$::pdk TWG_LEF_DIR=[file join $tree abstracts] \
+            sh -c "cd [list $run] && exec openroad -no_init -exit [list [file join $tree block flow.tcl]]" 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set status [lindex $code 2]
+    }
+    set channel [open [file join $run flow.log] w]
+    puts $channel $output
+    close $channel
+    return [list $status $output]
+}
+
+# special wiring of one net in a DEF: {layer x1 y1 x2 y2} for wires, {via x y} for vias
+proc special_net {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\nSPECIALNETS \\d+ ;\n(.*?)\nEND SPECIALNETS" $text -> nets]} {
+        error "$path: no SPECIALNETS"
+    }
+    if {![regexp "(?:^|\n)    - $name (.*?)(?:\n    - |$)" $nets -> net]} {
+        error "$path: no special net $name"
+    }
+    set shapes {}
+    foreach line [split $net \n] {
+        if {[regexp {(?:\+ ROUTED|NEW) (\S+) (\d+) \+ SHAPE \S+ \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $line -> layer width x1 y1 x2 y2]} {
+            set half [expr {$width / 2}]
+            if {$x1 == $x2} {
+                lappend shapes [list $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2]
+            } else {
+                lappend shapes [list $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]]
+            }
+        } elseif {[regexp {(?:\+ ROUTED|NEW) \S+ 0 \+ SHAPE \S+ \( (-?\d+) (-?\d+) \) (\S+)} $line -> x y via]} {
+            lappend shapes [list $via $x $y]
+        } elseif {[regexp {\+ (?:ROUTED|FIXED)|NEW } $line]} {
+            error "$path: unparsed wiring of $name: $line"
+        }
+    }
+    return $shapes
+}
+
+# rows by their y and the placed twg_rdff_1 of a DEF
+proc read_rows_and_flops {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set flops {}
+    foreach line [split $text \n] {
+        if {[regexp {^ROW (\S+) CoreSite \d+ (\d+) (\S+) } $line -> name y orient]} {
+            dict set rows $y [list $name $orient]
+        } elseif {[regexp {^\s+- (\S+) twg_rdff_1 \+ (?:PLACED|FIXED) \( (\d+) (\d+) \) (\S+) ;} $line -> name x y flip]} {
+            lappend flops [list $name $x $y $flip]
+        }
+    }
+    if {![dict size $rows]} {
+        error "$path: no CoreSite rows"
+    }
+    return [list $rows [lsort -index 0 $flops]]
+}
+
+test flow-1.1 "a retention flip-flop with VDD on VDDV in the netlist stops the flow" -body {
+    lassign [flow rdff_on_vddv [file join $cases block_rdff_on_vddv.v]] status output
+    list $status [string match "*g_q1 (twg_rdff_1) has VDD on VDDV, which would put its balloon latch off the true supply*" $output] \
+        [string match "*twg_demo flow: done*" $output] [file exists [file join $scratch rdff_on_vddv run twg_demo.odb]]
+} -result {1 1 0 0}
+
+test flow-1.2 "a retention flip-flop left out of the domain stops the flow" -body {
+    lassign [flow rdff_outside [file join $cases block_rdff_outside.v]] status output
+    list $status [string match "*a_q2 (twg_rdff_1) is outside GATED, where its VDDV rails would meet VDD*" $output]
+} -result {1 1}
+
+test flow-1.3 "the flow stops when no twg_rdff_1 abstract is given" -body {
+    lassign [flow no_rdff_lef [file join $root block twg_demo.v] none] status output
+    list $status [string match "*twg_demo flow: no twg_rdff_1 among the abstracts in*" $output]
+} -result {1 1}
+
+test flow-1.4 "with the stand-in the block routes, its flip-flops on R0 row pairs in the domain" -body {
+    lassign [flow standin [file join $root block twg_demo.v]] status output
+    set def [file join $scratch standin run twg_demo.def]
+    lassign [read_rows_and_flops $def] rows flops
+    set result [list $status [regexp -line {^twg_demo figures: router violations 0$} $output] \
+        [regexp -line {^twg_demo figures: grid via stacks removed 0$} $output] [llength $flops]]
+    foreach flop $flops {
+        lassign $flop name x y flip
+        lassign [dict get $rows $y] row orient
+        lappend result [list $name $flip [string match *_GATED $row] $orient]
+    }
+    set result
+} -result {0 1 1 2 {g_q1 N 1 N} {g_q2 N 1 N}}
+
+test flow-1.5 "each flip-flop's VDD pin is covered and joined to a VDD strap that reaches the core top" -body {
+    set def [file join $scratch standin run twg_demo.def]
+    if {![file exists $def]} {
+        error "flow-1.4 wrote no DEF"
+    }
+    set vdd [special_net $def VDD]
+    lassign [read_rows_and_flops $def] rows flops
+    set columns {}
+    foreach shape $vdd {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "Metal4" && $y2 == 41580} {
+            lappend columns [expr {($x1 + $x2) / 2}]
+        }
+    }
+    set result [list [lsort -integer $columns]]
+    foreach flop $flops {
+        lassign $flop name x y flip
+        # the stand-in's VDD pin spans the cell at 5.63 to 5.89 um
+        set pin_x [expr {$flip eq "N" ? $x + 5760 : $x + 15360 - 5760}]
+        set covered [expr {[list Metal2 [expr {$pin_x - 130}] $y [expr {$pin_x + 130}] [expr {$y + 7560}]] in $vdd}]
+        set via2 [lsearch -all -inline -index 0 $vdd Via2_YX]
+        set landed [lsearch -all -inline -index 1 -integer $via2 $pin_x]
+        set bar_y [lindex $landed 0 2]
+        set via3 {}
+        foreach shape $vdd {
+            if {[lindex $shape 0] eq "Via3_XY" && [lindex $shape 2] == $bar_y && [lindex $shape 1] in $columns} {
+                lappend via3 [lindex $shape 1]
+            }
+        }
+        lappend result [list $name $covered [llength $landed] [expr {[llength $via3] > 0}]]
+    }
+    set result
+} -result {{17280 37440 57600} {g_q1 1 1 1} {g_q2 1 1 1}}
+
+test flow-1.6 "with the drawn twg_rdff_1 the grid via stack on g_q2's clock line goes and the block routes" -body {
+    lassign [flow drawn [file join $root block twg_demo.v] [file join $root lef twg_rdff_1.lef]] status output
+    set stacks {}
+    foreach shape [special_net [file join $scratch drawn run twg_demo.def] VDDV] {
+        lassign $shape via x y
+        if {[string match via*_* $via] && $x == 12240} {
+            lappend stacks $y
+        }
+    }
+    list $status [regexp -line {^twg_demo figures: router violations 0$} $output] \
+        [string match "*removed the VDDV via stack at (12.240, 30.240) um, which touches an obstruction of g_q2 (twg_rdff_1) on Metal2*" $output] \
+        [regexp -line {^twg_demo figures: grid via stacks removed 1$} $output] [lsort -unique -integer $stacks]
+} -result {0 1 1 1 {22680 37800}}
+
 cleanupTests

@@ -39,6 +39,23 @@ proc antenna_lines {text} {
     regexp -all -inline -line {^\s*ANTENNA\S+ .*$} $text
 }
 
+# pin name to the trimmed lines of its block
+proc lef_pins {text} {
+    set pins {}
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN (\S+)$} $line -> pin]} {
+            continue
+        }
+        if {$line eq "  END $pin"} {
+            set pin ""
+        } elseif {$pin ne ""} {
+            dict lappend pins $pin [string trim $line]
+        }
+    }
+    return $pins
+}
+
 # a whole macro
 test finish-1.1 "only the header line and the antenna layers change" -body {
     set path [magic_lef lef_hvinv_1.lef]
@@ -60,6 +77,33 @@ test finish-1.2 "a pin on two metals gets an antenna line for each, in port orde
     ANTENNAGATEAREA 0.402000 LAYER Metal2 ;
     ANTENNADIFFAREA 0.326400 LAYER Metal2 ;
     ANTENNADIFFAREA 0.326400 LAYER Metal1 ;}
+
+# the gated double-height flip-flop
+test finish-3.1 "the flip-flop keeps its Metal2 VDD pin and both VSS ports, and only the antenna layers change" -body {
+    set path [magic_lef lef_rdff_1.lef twg_rdff_1]
+    set before [read_file $path]
+    twg::finish_lef $path twg_rdff_1
+    set text [read_file $path]
+    set expected [regsub -all -line {^(\s*ANTENNA\S+ \S+) ;$} [string map {"  NOWIREEXTENSIONATPIN ON ;\n" ""} [string trimright $before]] {\1 LAYER Metal1 ;}]\n
+    set pins [lef_pins $text]
+    list [expr {$text eq $expected}] [llength [antenna_lines $text]] \
+        [lsearch -all -inline -regexp [dict get $pins VDD] {^(SHAPE|LAYER)}] \
+        [llength [lsearch -all [dict get $pins VSS] PORT]] [lsearch -inline [dict get $pins VSS] SHAPE*]
+} -result {1 5 {{LAYER Metal1 ;} {LAYER Metal2 ;}} 2 {SHAPE ABUTMENT ;}}
+
+test finish-3.2 "the flip-flop's LEF cut off in its second VSS port fails and is removed" -body {
+    set path [magic_lef lef_rdff_1.lef twg_rdff_1]
+    set lines [split [read_file $path] \n]
+    set cut [lsearch -all $lines "    PORT"]
+    set file [open $path w]
+    puts $file [join [lrange $lines 0 [lindex $cut end]] \n]
+    close $file
+    refused $path twg_rdff_1
+} -result {{twgate: LEF of twg_rdff_1: not a whole LEF file} {}}
+
+test finish-3.3 "the flip-flop's LEF is refused for another cell's name" -body {
+    refused [magic_lef lef_rdff_1.lef twg_rdff_2] twg_rdff_2
+} -result {{twgate: LEF of twg_rdff_2: unexpected MACRO twg_rdff_1} {}}
 
 # Magic output that must not be finished
 test finish-2.1 "a missing file fails and leaves nothing" -body {
@@ -144,6 +188,16 @@ test write-1.3 "a garbled LEF from Magic fails the write and is removed" -setup 
 } -body {
     list [catch {twg::write twg_hvinv_1 lef} message] $message [glob -nocomplain -tails -directory $scratch *]
 } -result {1 {twgate: LEF of twg_hvinv_1: not a whole LEF file} {}}
+
+test write-1.5 "a gated cell marks its VDDV and VSS rails, not its VDD track" -setup {
+    magic_lef "" twg_rdff_1
+    set twg::out(lef) $scratch
+    set written {}
+    set lef_case lef_rdff_1.lef
+} -body {
+    twg::write twg_rdff_1 lef {VDDV VSS}
+    list $written [llength [antenna_lines [read_file [file join $scratch twg_rdff_1.lef]]]]
+} -result {{{port VDDV shape abutment} {port VSS shape abutment} {lef write twg_rdff_1 -nomaster}} 5}
 
 test write-1.4 "a cell written without LEF keeps its ports as drawn" -setup {
     magic_lef ""

@@ -563,4 +563,399 @@ test limits-1.22 "an unknown option fails" -body {
     list $status [string match "*unknown option -spacing, expected -pitch, -master, -prefix*" $output]
 } -result {1 1}
 
+
+set hand {
+    floorplan
+    make_twg_rows -areas [list $aon_area]
+    gated_group
+}
+
+# a hand placement of the small case checked after its supplies are joined
+proc hand_check {name x y flip} {
+    openroad $name "$::hand
+        hand_placed $x $y $flip
+        connect_twg_supplies -domain GATED
+        check_twg_placement -domain GATED
+        puts \"group \[\[\[\[ord::get_db_block\] findInst g_flop\] getGroup\] getName\]\""
+}
+
+test place-1.1 "the placer puts the double-height flip-flop on an R0 row pair in the domain" -body {
+    lassign [read_def [placed_def]] rows cells
+    lassign [dict get $cells g_flop] master x y flip
+    set row [row_of $rows $x $y]
+    lassign [dict get $rows $row] site left bottom orient
+    list $master $flip $site $orient $bottom
+} -result {twg_rdff_1 N CoreSite N 26460}
+
+test place-1.2 "check_placement rejects the legal flip-flop in the domain's group" -body {
+    lassign [openroad dpl_region "$hand
+        hand_placed 9.6 26.46 R0
+        check_placement -verbose"] status output
+    list $status [string match "*DPL-0008*Region placement*g_flop*" $output]
+} -result {1 1}
+
+test place-1.3 "check_twg_placement takes the same flip-flop and leaves it in its group" -body {
+    lassign [hand_check legal 9.6 26.46 R0] status output
+    list $status [regexp -line {^group GATED$} $output]
+} -result {0 1}
+
+test place-1.4 "a flip-flop mirrored about its vertical axis is taken" -body {
+    lassign [hand_check mirrored 9.6 26.46 MY] status output
+    list $status [regexp -line {^group GATED$} $output]
+} -result {0 1}
+
+test place-1.5 "one row down, with VSS on VDDV, the flip-flop fails the rail audit" -body {
+    lassign [hand_check row_down 9.6 22.68 R0] status output
+    list $status [string match "*g_flop (twg_rdff_1) VSS rail at y = 22.680 um is on VSS but the row carries VDDV there*" $output] \
+        [string match "*g_flop (twg_rdff_1) VDDV rail at y = 26.460 um is on VDDV but the row carries VSS there*" $output]
+} -result {1 1 1}
+
+test place-1.6 "check_placement alone takes the flip-flop with VSS on VDDV" -body {
+    lassign [openroad row_down_plain "$hand
+        hand_placed 9.6 22.68 R0
+        set block \[ord::get_db_block\]
+        \[\$block findGroup GATED\] removeInst \[\$block findInst g_flop\]
+        check_placement -verbose
+        puts accepted"] status output
+    list $status [regexp -line {^accepted$} $output]
+} -result {0 1}
+
+test place-1.7 "a flip-flop flipped about its horizontal axis fails" -body {
+    lassign [hand_check flipped 9.6 26.46 MX] status output
+    list $status [string match "*g_flop (twg_rdff_1) is placed MX, which its SYMMETRY does not allow*" $output]
+} -result {1 1}
+
+test place-1.8 "a flip-flop of the domain's group on kit rows outside it fails" -body {
+    lassign [hand_check outside 9.6 3.78 R0] status output
+    list $status [string match "*g_flop (twg_rdff_1) is not inside GATED*" $output] \
+        [string match "*g_flop (twg_rdff_1) VDDV rail at y = 7.560 um is on VDDV but the row carries VDD there*" $output]
+} -result {1 1 1}
+
+test place-1.9 "a kit cell of the domain on VDD fails the rail audit" -body {
+    lassign [openroad nand_rail_on_vdd "$hand
+        hand_placed 9.6 26.46 R0
+        add_global_connection -net VDD -inst_pattern {^g_nand\$} -pin_pattern {^VDD\$} -power
+        add_global_connection -net VDD -inst_pattern {^g_flop\$} -pin_pattern {^VDD\$} -power
+        add_global_connection -net VDDV -inst_pattern {^g_flop\$} -pin_pattern {^VDDV\$} -power
+        add_global_connection -net VDD -inst_pattern {^(a|k)_.*} -pin_pattern {^VDD\$} -power
+        add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VSS\$} -ground
+        global_connect
+        check_twg_placement -domain GATED"] status output
+    list $status [regexp -all {rail at y = [^\n]* but the row carries} $output] \
+        [string match "*g_nand (sg13g2_nand2_1) VDD rail at y = 22.680 um is on VDD but the row carries VDDV there*" $output]
+} -result {1 1 1}
+
+test place-1.10 "supply pins left unconnected fail the rail audit" -body {
+    lassign [openroad rails_unconnected "$hand
+        hand_placed 9.6 26.46 R0
+        check_twg_placement -domain GATED"] status output
+    list $status [string match "*g_flop (twg_rdff_1) VSS rail at y = 26.460 um is not connected*" $output]
+} -result {1 1}
+
+test place-1.11 "a failed check_placement leaves the flip-flop in its group" -body {
+    lassign [openroad overlap "$hand
+        hand_placed 2.4 22.68 R0
+        connect_twg_supplies -domain GATED
+        catch {check_twg_placement -domain GATED} message
+        puts \$message
+        puts \"group \[\[\[\[ord::get_db_block\] findInst g_flop\] getGroup\] getName\]\""] status output
+    list $status [string match "*check_placement failed (DPL-0033)*" $output] [regexp -line {^group GATED$} $output]
+} -result {0 1 1}
+
+test place-1.12 "an unknown domain fails the placement check" -body {
+    lassign [openroad place_no_domain "$hand
+        hand_placed 9.6 26.46 R0
+        check_twg_placement -domain ALWAYS"] status output
+    list $status [string match "*check_twg_placement: no voltage domain ALWAYS*" $output]
+} -result {1 1}
+
+# the flip-flop's VDD pin is at x = 15.36 um unflipped and 19.2 um mirrored,
+# its strap on the track at y = 30.24 um, the middle of its pin
+proc strap {name stripes args} {
+    set flip R0
+    if {[dict exists $args flip]} {
+        set flip [dict get $args flip]
+        dict unset args flip
+    }
+    set extra {}
+    if {[dict exists $args extra]} {
+        set extra [dict get $args extra]
+        dict unset args extra
+    }
+    set body "$::hand
+        hand_placed 9.6 26.46 $flip
+        connect_twg_supplies -domain GATED
+        make_tracks
+        $extra"
+    foreach stripe $stripes {
+        append body "\n        vdd_stripe $stripe"
+    }
+    append body "\n        puts \"straps \[add_twg_vdd_straps\]\"\n        print_vdd"
+    openroad $name $body {*}$args
+}
+
+proc vdd_lines {output} {
+    lsort [regexp -all -inline -line {^vdd .*$} $output]
+}
+
+test straps-1.1 "the strap covers the pin and reaches the nearer stripe, on the left" -body {
+    lassign [strap nearer_left {{10.08 22.68 34.02} {21.6 22.68 34.02}}] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 26460 15490 34020} {vdd Metal3 9935 30135 15505 30345} {vdd Via2_YX 15360 30240} {vdd Via3_XY 10080 30240}}}
+
+test straps-1.2 "the strap reaches the nearer stripe, on the right" -body {
+    lassign [strap nearer_right {{8.64 22.68 34.02} {20.16 22.68 34.02}}] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 26460 15490 34020} {vdd Metal3 15215 30135 20305 30345} {vdd Via2_YX 15360 30240} {vdd Via3_XY 20160 30240}}}
+
+test straps-1.3 "of two stripes at equal distance the left one is taken" -body {
+    lassign [strap equal {{20.16 22.68 34.02} {10.56 22.68 34.02}}] status output
+    list $status [lindex [vdd_lines $output] end]
+} -result {0 {vdd Via3_XY 10560 30240}}
+
+test straps-1.4 "a stripe over the pin gives a bar of the least Metal3 area" -body {
+    lassign [strap over_pin {{15.36 22.68 34.02}}] status output
+    set bar [lsearch -inline [vdd_lines $output] {vdd Metal3 *}]
+    lassign $bar - - x1 y1 x2 y2
+    list $status $bar [expr {($x2 - $x1) * ($y2 - $y1) >= 144000}] [expr {($x2 - $x1 - 10) * ($y2 - $y1) < 144000}]
+} -result {0 {vdd Metal3 15015 30135 15705 30345} 1 1}
+
+test straps-1.5 "a mirrored flip-flop is strapped at its mirrored pin" -body {
+    lassign [strap mirrored_pin {{12.0 22.68 34.02} {24.0 22.68 34.02}} flip MY] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 19070 26460 19330 34020} {vdd Metal3 19055 30135 24145 30345} {vdd Via2_YX 19200 30240} {vdd Via3_XY 24000 30240}}}
+
+test straps-1.6 "a stripe that ends where the via ends is taken" -body {
+    lassign [strap stripe_at_via {{12.0 22.68 30.385}}] status output
+    list $status [regexp -line {^straps 1$} $output]
+} -result {0 1}
+
+test straps-1.7 "a stripe that ends 5 nm short of the via fails" -body {
+    lassign [strap stripe_short {{12.0 22.68 30.38}}] status output
+    list $status [string match "*no VDD stripe on Metal4 crosses y = 30.240 um for g_flop*" $output]
+} -result {1 1}
+
+test straps-1.8 "a VDD pin as wide as the via is taken" -body {
+    lassign [strap pin_least {{12.0 22.68 34.02}} rdff_lef [file join $cases openroad_rdff_pin_least.lef]] status output
+    list $status [regexp -line {^straps 1$} $output]
+} -result {0 1}
+
+test straps-1.9 "a VDD pin 5 nm narrower than the via fails" -body {
+    lassign [strap pin_narrow {{12.0 22.68 34.02}} rdff_lef [file join $cases openroad_rdff_pin_narrow.lef]] status output
+    list $status [string match "*the VDD pin of g_flop is 0.205 um wide, narrower than Via2_YX*" $output]
+} -result {1 1}
+
+test straps-1.10 "a flip-flop whose VDD is on VDDV gets no strap" -body {
+    lassign [openroad strap_on_vddv "$hand
+        hand_placed 9.6 26.46 R0
+        add_global_connection -net VDDV -inst_pattern {^g_.*} -pin_pattern {^VDD\$} -power
+        add_global_connection -net VDD -inst_pattern {^(a|k)_.*} -pin_pattern {^VDD\$} -power
+        global_connect
+        make_tracks
+        vdd_stripe 12.0 22.68 34.02
+        add_twg_vdd_straps"] status output
+    list $status [string match "*g_flop (twg_rdff_1) has VDD on VDDV, run connect_twg_supplies first*" $output]
+} -result {1 1}
+
+test straps-1.11 "no stripe fails and draws nothing" -body {
+    lassign [openroad no_stripe "$hand
+        hand_placed 9.6 26.46 R0
+        connect_twg_supplies -domain GATED
+        make_tracks
+        catch add_twg_vdd_straps message
+        puts \$message
+        print_vdd"] status output
+    list $status [string match "*no VDD stripe on Metal4 crosses*" $output] [vdd_lines $output]
+} -result {0 1 {}}
+
+test straps-1.12 "straps without Metal3 tracks fail" -body {
+    lassign [openroad no_tracks "$hand
+        hand_placed 9.6 26.46 R0
+        connect_twg_supplies -domain GATED
+        add_twg_vdd_straps"] status output
+    list $status [string match "*no Metal3 tracks, run make_tracks first*" $output]
+} -result {1 1}
+
+test straps-1.13 "straps before the supplies are joined fail" -body {
+    lassign [openroad no_vdd "$hand
+        hand_placed 9.6 26.46 R0
+        make_tracks
+        add_twg_vdd_straps"] status output
+    list $status [string match "*add_twg_vdd_straps: no net VDD*" $output]
+} -result {1 1}
+
+test straps-1.14 "straps for an unplaced flip-flop fail" -body {
+    lassign [openroad strap_unplaced "$hand
+        connect_twg_supplies -domain GATED
+        make_tracks
+        add_twg_vdd_straps"] status output
+    list $status [string match "*add_twg_vdd_straps: g_flop is not placed*" $output]
+} -result {1 1}
+
+test straps-1.15 "a pin in pieces is strapped at the middle of its tallest piece, the upper one" -body {
+    lassign [strap pieces_upper {{10.08 22.68 34.02} {21.6 22.68 34.02}} \
+        rdff_lef [file join $cases openroad_rdff_pin_upper.lef]] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 29570 15490 34020} {vdd Metal3 9935 31815 15505 32025} {vdd Via2_YX 15360 31920} {vdd Via3_XY 10080 31920}}}
+
+test straps-1.16 "a pin in pieces is strapped at the middle of its tallest piece, the lower one" -body {
+    lassign [strap pieces_lower {{10.08 22.68 34.02} {21.6 22.68 34.02}} \
+        rdff_lef [file join $cases openroad_rdff_pin_lower.lef]] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 26460 15490 30910} {vdd Metal3 9935 28455 15505 28665} {vdd Via2_YX 15360 28560} {vdd Via3_XY 10080 28560}}}
+
+test straps-1.17 "a track whose bar would cross a grid via passes the bar to the lower neighbour" -body {
+    lassign [strap past_grid_via {{21.6 22.68 34.02}} extra {gated_grid 16.8}] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 26460 15490 34020} {vdd Metal3 15215 29715 21745 29925} {vdd Via2_YX 15360 29820} {vdd Via3_XY 21600 29820}}}
+
+# a VSS wire on Metal3 between the pin and a stripe at 21.6 um
+set vss_metal3 {
+    set wire [odb::dbSWire_create [[ord::get_db_block] findNet VSS] ROUTED]
+    odb::dbSBox_create $wire [[ord::get_db_tech] findLayer Metal3] %s STRIPE
+}
+
+test straps-1.18 "with the lower neighbour blocked too the upper one is taken" -body {
+    lassign [strap upper_neighbour {{21.6 22.68 34.02}} \
+        extra "gated_grid 16.8\n[format $vss_metal3 {16000 29700 17000 29900}]"] status output
+    list $status [vdd_lines $output]
+} -result {0 {{vdd Metal2 15230 26460 15490 34020} {vdd Metal3 15215 30555 21745 30765} {vdd Via2_YX 15360 30660} {vdd Via3_XY 21600 30660}}}
+
+test straps-1.19 "a pin whose every track is blocked fails and nothing is drawn" -body {
+    lassign [strap all_blocked {{21.6 22.68 34.02}} extra [format $vss_metal3 {16000 22680 17000 34020}]] status output
+    list $status [string match "*no Metal3 track within the VDD pin of g_flop is clear of other nets,\
+        the nearest is blocked at y = 30.240 um by a VSS wire on Metal3*" $output] [vdd_lines $output]
+} -result {1 1 {}}
+
+test straps-1.20 "a VDD pin that just holds the via on a track is taken" -body {
+    lassign [strap pin_reach {{12.0 22.68 34.02}} rdff_lef [file join $cases openroad_rdff_pin_reach.lef]] status output
+    list $status [lsearch -inline [vdd_lines $output] {vdd Via2_YX *}]
+} -result {0 {vdd Via2_YX 15360 28560}}
+
+test straps-1.21 "a VDD pin 5 nm too short for the via fails" -body {
+    lassign [strap pin_unreached {{12.0 22.68 34.02}} rdff_lef [file join $cases openroad_rdff_pin_unreached.lef]] status output
+    list $status [string match "*the VDD pin of g_flop does not reach the Metal3 track at y = 28.560 um*" $output]
+} -result {1 1}
+
+# the stand-in with a Metal2 line across its middle rail, at x = 11.95 to
+# 12.15 um, under the domain's grid; a grid via's Metal2 reaches 0.51 um
+# either side of its strap
+proc repair {name offset args} {
+    set pitch 20.16
+    if {[dict exists $args pitch]} {
+        set pitch [dict get $args pitch]
+        dict unset args pitch
+    }
+    set extra {}
+    if {[dict exists $args extra]} {
+        set extra [dict get $args extra]
+        dict unset args extra
+    }
+    openroad $name "$::hand
+        hand_placed 9.6 26.46 R0
+        connect_twg_supplies -domain GATED
+        gated_grid $offset $pitch
+        $extra
+        if {\[catch {puts \"removed \[repair_twg_grid_vias\]\"} message\]} {
+            puts \$message
+        }
+        print_vias VDDV" rdff_lef [file join $::cases openroad_rdff_obs.lef] {*}$args
+}
+
+# centres of the VDDV via stacks that are left
+proc stacks {output} {
+    set centres {}
+    foreach line [regexp -all -inline -line {^via VDDV .*$} $output] {
+        lassign $line - - - x y
+        lappend centres [list $x $y]
+    }
+    lsort -unique $centres
+}
+
+test repair-1.1 "a grid via whose Metal2 touches the flip-flop's Metal2 line goes with its stack" -body {
+    lassign [repair via_touching 9.04] status output
+    list $status [regexp -line {^removed 1$} $output] \
+        [string match "*removed the VDDV via stack at (11.440, 30.240) um, which touches an obstruction of g_flop (twg_rdff_1) on Metal2*" $output] \
+        [stacks $output]
+} -result {0 1 1 {{11440 22680} {31600 22680} {31600 30240}}}
+
+test repair-1.2 "a grid via 5 nm clear of the flip-flop's Metal2 line stays" -body {
+    lassign [repair via_clear 9.035] status output
+    list $status [regexp -line {^removed 0$} $output] [stacks $output]
+} -result {0 1 {{11435 22680} {11435 30240} {31595 22680} {31595 30240}}}
+
+test repair-1.3 "a grid via on the flip-flop's VDD pin goes" -body {
+    lassign [repair via_on_pin 12.96] status output
+    list $status [regexp -line {^removed 1$} $output] \
+        [string match "*removed the VDDV via stack at (15.360, 30.240) um, which touches the VDD pin of g_flop (twg_rdff_1) on Metal2*" $output] \
+        [stacks $output]
+} -result {0 1 1 {{15360 22680} {35520 22680} {35520 30240}}}
+
+test repair-1.4 "a rail whose only grid via touches the flip-flop fails and nothing is removed" -body {
+    lassign [repair only_via 9.04 pitch 38.0] status output
+    list $status [string match "*the VDDV Metal1 wire from (2.400, 30.020) to (40.800, 30.460) um would keep no via*" $output] \
+        [regexp -line {^removed } $output] [stacks $output]
+} -result {0 1 0 {{11440 22680} {11440 30240}}}
+
+test repair-1.5 "a special wire that touches the flip-flop's Metal2 line fails" -body {
+    lassign [repair wire_touching 9.035 extra {
+        set wire [odb::dbSWire_create [[ord::get_db_block] findNet VDD] ROUTED]
+        odb::dbSBox_create $wire [[ord::get_db_tech] findLayer Metal2] 10000 28000 11950 28200 STRIPE
+    }] status output
+    list $status [string match "*VDD Metal2 wire at (10.000, 28.000) um touches an obstruction of g_flop (twg_rdff_1) on Metal2*" $output] \
+        [regexp -line {^removed } $output] [llength [stacks $output]]
+} -result {0 1 0 4}
+
+test repair-1.6 "a grid via under a VDD wire of Metal3 goes" -body {
+    lassign [repair under_wire 16.8 extra {
+        set wire [odb::dbSWire_create [[ord::get_db_block] findNet VDD] ROUTED]
+        odb::dbSBox_create $wire [[ord::get_db_tech] findLayer Metal3] 15215 30135 21745 30345 STRIPE
+    }] status output
+    list $status [regexp -line {^removed 1$} $output] \
+        [string match "*removed the VDDV via stack at (19.200, 30.240) um, which touches a VDD wire on Metal3*" $output] \
+        [stacks $output]
+} -result {0 1 1 {{19200 22680} {39360 22680} {39360 30240}}}
+
+test repair-1.7 "an unplaced cell fails" -body {
+    lassign [openroad repair_unplaced "$hand
+        connect_twg_supplies -domain GATED
+        repair_twg_grid_vias"] status output
+    list $status [regexp {repair_twg_grid_vias: \S+ is not placed, run detailed_placement first} $output]
+} -result {1 1}
+
+test repair-1.8 "an unknown option fails" -body {
+    lassign [openroad repair_option "$hand
+        repair_twg_grid_vias -nets VDDV"] status output
+    list $status [string match "*repair_twg_grid_vias: unknown option -nets, the command takes none*" $output]
+} -result {1 1}
+
+test supplies-1.5 "a twg_rdff_1 outside the domain stops the procedure" -body {
+    lassign [openroad rdff_outside "$prepare
+        set block \[ord::get_db_block\]
+        \[\$block findGroup GATED\] removeInst \[\$block findInst g_flop\]
+        connect_twg_supplies -domain GATED"] status output
+    list $status [string match "*g_flop (twg_rdff_1) is outside GATED, where its VDDV rails would meet VDD*" $output]
+} -result {1 1}
+
+test supplies-1.6 "an always-on cell in the domain stops the procedure" -body {
+    lassign [openroad aon_inside "$prepare
+        set block \[ord::get_db_block\]
+        \[\$block findGroup GATED\] addInst \[\$block findInst a_in\]
+        connect_twg_supplies -domain GATED"] status output
+    list $status [string match "*a_in (twg_hvinv_1) is in GATED, where its VDD rails would meet VDDV*" $output]
+} -result {1 1}
+
+test supplies-1.7 "a twg_rdff_1 placed in the domain but not in its group is joined by cell" -body {
+    lassign [openroad rdff_placed_inside "$hand
+        hand_placed 9.6 26.46 R0
+        set block \[ord::get_db_block\]
+        \[\$block findGroup GATED\] removeInst \[\$block findInst g_flop\]
+        connect_twg_supplies -domain GATED
+        write_supplies \[file join \$out supplies.txt\]"] status output
+    set channel [open [file join $scratch rdff_placed_inside supplies.txt]]
+    set lines [lsearch -all -inline [split [read $channel] \n] {g_flop *}]
+    close $channel
+    list $status [lsort $lines]
+} -result {0 {{g_flop twg_rdff_1 VDD VDD} {g_flop twg_rdff_1 VDDV VDDV} {g_flop twg_rdff_1 VSS VSS}}}
+
 cleanupTests

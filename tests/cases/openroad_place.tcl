@@ -16,7 +16,7 @@ if {[info exists fill_masters]} {
 }
 filler_placement {sg13g2_fill_2 sg13g2_fill_1}
 connect_twg_supplies -domain GATED
-check_placement -verbose
+check_twg_placement -domain GATED
 
 write_def [file join $out placed.def]
 write_supplies [file join $out supplies.txt]

@@ -7,14 +7,17 @@ supply (VDDV) from VDD in sleep, and the always-on cells sit in their own
 thick-oxide row (`twg_aon` site, 0.48 um by 3.78 um), which meets the kit's
 rows only along VSS.
 
-The library holds nine cells today: the hv inverter `twg_hvinv_1`, the header
-switches `twg_hdrsw_1` and `twg_hdrsw_4`, the tie cells `twg_tiehi` and
-`twg_tielo`, the tap `twg_tap` and the fillers `twg_fill_1`, `_2` and `_4`.
-Each has a layout, a CDL schematic, LEF, Liberty at tt and ss, and a Verilog
-model. The retention flip-flop `twg_rdff_1`, the footer, the sleep driver,
-the hv buffer, the isolation clamps, the decoupling cell and the 8-bit
-retention register macro `twg_rreg8` are planned and not built yet; the list
-of open items, `signoff/pending`, names each of them.
+The library holds ten cells today. Nine sit in the always-on rows: the hv
+inverter `twg_hvinv_1`, the header switches `twg_hdrsw_1` and `twg_hdrsw_4`,
+the tie cells `twg_tiehi` and `twg_tielo`, the tap `twg_tap` and the fillers
+`twg_fill_1`, `_2` and `_4`. The retention flip-flop `twg_rdff_1` sits in the
+kit's gated rows. It is double height on the kit's `CoreSite`, runs its
+flip-flop from VDDV and keeps its state in a balloon latch on VDD through
+sleep (`doc/rdff.rst`). Each cell has a layout, a CDL schematic, LEF, Liberty
+at tt and ss, and a Verilog model. The footer, the sleep driver, the hv
+buffer, the isolation clamps, the decoupling cell and the 8-bit retention
+register macro `twg_rreg8` are planned and not built yet; the list of open
+items, `signoff/pending`, names each of them.
 
 Every layout is drawn by Magic Tcl procedures from the kit's device
 generators. The row template is described in `doc/row_template.rst`, the
@@ -58,8 +61,9 @@ ones just built. The separate steps are:
 | `make characterise` | `signoff extract` on every cell, then the Liberty files in `build/lib`, with `JOBS` ngspice runs at a time (default 2) |
 | `make models` | the Verilog models with their specify blocks in `build/verilog` |
 | `make lef`, `make lib`, `make verilog` | copy the built views over the committed ones |
-| `make kit-table` | the tables of `doc/characterisation.rst` from the committed Liberty |
+| `make kit-table` | the tables of `doc/characterisation.rst` from the committed Liberty, with an ngspice run of the flip-flop's sleep leakage on its extracted netlist |
 | `make nand3-table` | `doc/study/nand3.rst` from the report of the last whole `signoff run signoff/nand3.toml` |
+| `make edge-charge` | `doc/rdff_edge_charge.rst`, the charge that eight extracted `twg_rdff_1` draw from VDDV at a clock edge, beside eight of the kit's flip-flops |
 
 `make test` runs the tcltest suite, `signoff run` on `signoff/twgate.toml`
 and `signoff/nand3.toml`, and the study's cross-checks, prints
@@ -93,6 +97,7 @@ items, `signoff/pending`, which `make test` prints.
 | KLayout | the kit's DRC deck, run by `signoff`, and the block's GDS | `klayout` on `PATH` |
 | ngspice 45 | characterisation, benches and the study | `ngspice` on `PATH`, with the kit's models under `$PDK_ROOT` |
 | OpenROAD | the routed block and the row procedures' tests | `openroad` on `PATH` |
+| Icarus Verilog | the test of the retention flip-flop's model | `iverilog` and `vvp` on `PATH` |
 | tclsh 8.6 with tcllib | the characteriser, the test suite (tcltest) and the Tcl tools | `tclsh` on `PATH`, Debian packages `tcl8.6` and `tcllib` |
 | signoff | extraction and sign-off | `signoff` on `PATH` |
 
