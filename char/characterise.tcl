@@ -561,26 +561,10 @@ proc char::run_jobs {results planned spiceinit workers} {
 
 proc char::main {argv} {
     variable count 0
-    set options [dict create -jobs 1 -kit {} -netlists build/extracted -lefs [file join $::root lef] -work build/char -out {} \
-        -name {} -process {} -vdd {} -temp {} -corner {} -cells {}]
-    if {[llength $argv] % 2} {
-        error "char: options must be name value pairs"
-    }
-    foreach {option value} $argv {
-        if {![dict exists $options $option]} {
-            error "char: unknown option '$option', expected one of [dict keys $options]"
-        }
-        dict set options $option $value
-    }
-    dict for {option value} $options {
-        if {$value eq {}} {
-            error "char: $option is not given"
-        }
-    }
+    set options [spice::options char [dict create -jobs 1 -kit {} -netlists build/extracted \
+        -lefs [file join $::root lef] -work build/char -out {} -name {} -process {} -vdd {} -temp {} \
+        -corner {} -cells {}] $argv]
     set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "char: -jobs '$jobs' is not a positive whole number of workers"
-    }
     if {![regexp {^[a-z0-9_]+$} [dict get $options -corner]]} {
         error "char: -corner '[dict get $options -corner]' is not a folder name"
     }

@@ -289,25 +289,9 @@ proc edge::report {netlist reference converted corners rows check} {
 
 proc edge::main {argv} {
     variable cells
-    set options [dict create -kit {} -netlist {} -reference kit -out {} -work build/edge_charge -jobs 1 -corners {}]
-    if {[llength $argv] % 2} {
-        error "edge: options must be name value pairs"
-    }
-    foreach {option value} $argv {
-        if {![dict exists $options $option]} {
-            error "edge: unknown option '$option', expected one of [dict keys $options]"
-        }
-        dict set options $option $value
-    }
-    dict for {option value} $options {
-        if {$value eq {}} {
-            error "edge: $option is not given"
-        }
-    }
+    set options [spice::options edge [dict create -kit {} -netlist {} -reference kit -out {} \
+        -work build/edge_charge -jobs 1 -corners {}] $argv]
     set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "edge: -jobs '$jobs' is not a positive whole number of workers"
-    }
     set corners {}
     set given [dict get $options -corners]
     if {[llength $given] % 4} {

@@ -160,6 +160,33 @@ proc spice::raw_values {text} {
     return $values
 }
 
+# command lines
+
+# PREFIX: options given as name value pairs over defaults; an option left
+# empty is one that was not given
+proc spice::options {prefix defaults argv} {
+    if {[llength $argv] % 2} {
+        error "$prefix: options must be name value pairs"
+    }
+    set options $defaults
+    foreach {option value} $argv {
+        if {![dict exists $options $option]} {
+            error "$prefix: unknown option '$option', expected one of [dict keys $options]"
+        }
+        dict set options $option $value
+    }
+    dict for {option value} $options {
+        if {$value eq {}} {
+            error "$prefix: $option is not given"
+        }
+    }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "$prefix: -jobs '$jobs' is not a positive whole number of workers"
+    }
+    return $options
+}
+
 # headers
 proc spice::supply {header} {
     if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header -> vdd]} {

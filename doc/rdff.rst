@@ -112,11 +112,73 @@ supply. With the balloon moved onto VDDV, its floating nodes keep enough
 charge to re-form the old state when VDDV returns. On the schematic at tt
 the bit survived sleeps of up to 300 µs and was lost from 1 ms on.
 
+In the CI run of ``signoff run signoff/twgate.toml`` on 2026-12-21 the
+bench restored both values at both corners (``errors`` 0). It also prints
+the bit's leakage, the larger of the two stored values:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - ss
+   * - leakage with VDDV at 0 V (pW)
+     - 0.223
+     - 35.9
+   * - leakage with VDDV on (pW)
+     - 416.2
+     - 2186
+
 Two planted faults must make the bench fail, each a patch in
 ``tests/faults/`` that changes the layout procedure and the CDL together:
 ``balloon_on_vddv`` moves every hv pMOS source and body from VDD to VDDV,
 and ``restore_disconnected`` leaves the restore driver's output on a net
-of its own.
+of its own. signoff's faults check caught both in the same run.
+
+Figures against the kit
+-----------------------
+
+The generated table in the characterisation document compares the cell with
+``sg13g2_dfrbpq_1`` from the committed Liberty and an ngspice run of the
+sleep leakage (``make kit-table``). From that run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ``twg_rdff_1`` tt
+     - kit tt
+     - ``twg_rdff_1`` ss
+     - kit ss
+   * - area (µm²)
+     - 123.38
+     - 48.99
+     - 123.38
+     - 48.99
+   * - clock to Q, slower edge (ps, 96.6 ps, 23.4 fF)
+     - 355.4
+     - 259.6
+     - 547.3
+     - 387.9
+   * - leakage with VDDV on, mean of states (pW)
+     - 416.3
+     - 510.5
+     - 2071
+     - 2384
+   * - leakage with VDDV at 0 V (pW)
+     - 0.2
+     - 510.5
+     - 36
+     - 2384
+
+The kit's flip-flop keeps its state only while powered, so its sleep figure
+is its powered leakage. The clock to Q misses the plan's goal of 1.2 times
+the kit's at tt. The schematic gives 1.07 times, so the difference comes
+from the layout's parasitics. The largest wiring capacitances of the
+extracted cell are on the slave nodes ``s1`` and ``s2``, about 5 fF each,
+which run to the balloon latch. The miss is listed in ``signoff/pending``.
 
 Edge charge
 -----------

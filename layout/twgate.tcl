@@ -331,12 +331,27 @@ proc twg::pin_antenna {pin lines metals} {
     return $out
 }
 
-proc twg::cell {name width body {kind core}} {
-    variable kit
+# a fresh draft of a cell, with the generator's seed and no pins yet
+proc twg::start {name} {
     variable seed
     variable cell
     variable pins
     variable count
+    foreach dir {mag gds lef} {
+        if {![info exists ::twg::out($dir)]} {
+            error "twgate: no output folder set for $dir"
+        }
+    }
+    random seed $seed
+    set cell $name
+    set pins {}
+    set count 0
+    load "${name}_draft" -silent
+}
+
+proc twg::cell {name width body {kind core}} {
+    variable kit
+    variable pins
     variable row_height
     variable nwell_bottom
     variable nwell_top
@@ -349,18 +364,7 @@ proc twg::cell {name width body {kind core}} {
         error "twgate: cell name '$name' does not follow twg_<name>"
     }
     sites $width
-    foreach dir {mag gds lef} {
-        if {![info exists ::twg::out($dir)]} {
-            error "twgate: no output folder set for $dir"
-        }
-    }
-
-    random seed $seed
-    set cell $name
-    set pins {}
-    set count 0
-    set draft "${name}_draft"
-    load $draft -silent
+    start $name
     template $width
     uplevel 1 $body
 
@@ -721,10 +725,7 @@ proc twg::chain {type x y tokens {direction up}} {
 # wells over the spans of wells and the VDD pin on the Metal2 track at x track
 proc twg::gated_cell {name width wells track body} {
     variable kit
-    variable seed
-    variable cell
     variable pins
-    variable count
     variable gated_height
     variable track_pitch
     variable track_width
@@ -753,19 +754,9 @@ proc twg::gated_cell {name width wells track body} {
     if {$track - $track_width / 2.0 < 0 || $track + $track_width / 2.0 > $width} {
         error "twgate: VDD track at $track is not inside the cell"
     }
-    foreach dir {mag gds lef} {
-        if {![info exists ::twg::out($dir)]} {
-            error "twgate: no output folder set for $dir"
-        }
-    }
-
-    random seed $seed
-    set cell $name
-    set pins {}
-    set count 0
+    start $name
     set oxide {}
     set implant {}
-    load "${name}_draft" -silent
     gated_template $width $wells $track
     uplevel 1 $body
 

@@ -99,4 +99,35 @@ test osdi-1.2 "a header without the lv models fails" -body {
     spice::osdi_dir "* tt\n.param vdd=1.2"
 } -returnCodes error -result "spice: the header loads no cornerMOSlv.lib"
 
+# command lines
+set defaults [dict create -jobs 1 -out {} -work build]
+
+test options-1.1 "given options replace the defaults" -body {
+    spice::options tool $defaults {-out a.lib -jobs 2}
+} -result {-jobs 2 -out a.lib -work build}
+
+test options-1.2 "an odd count of words fails" -body {
+    spice::options tool $defaults {-out}
+} -returnCodes error -result "tool: options must be name value pairs"
+
+test options-1.3 "an unknown option fails" -body {
+    spice::options tool $defaults {-out a.lib -seed 1}
+} -returnCodes error -result "tool: unknown option '-seed', expected one of -jobs -out -work"
+
+test options-1.4 "an option left empty fails" -body {
+    spice::options tool $defaults {-jobs 2}
+} -returnCodes error -result "tool: -out is not given"
+
+test options-1.5 "one worker is the least" -body {
+    dict get [spice::options tool $defaults {-out a.lib -jobs 1}] -jobs
+} -result 1
+
+test options-1.6 "no workers fails" -body {
+    spice::options tool $defaults {-out a.lib -jobs 0}
+} -returnCodes error -result "tool: -jobs '0' is not a positive whole number of workers"
+
+test options-1.7 "a count that is not whole fails" -body {
+    spice::options tool $defaults {-out a.lib -jobs 1.5}
+} -returnCodes error -result "tool: -jobs '1.5' is not a positive whole number of workers"
+
 cleanupTests

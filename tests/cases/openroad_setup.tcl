@@ -61,7 +61,7 @@ proc dbu {microns} {
     return [expr {round($microns * 1000)}]
 }
 
-# the small case placed by hand, the flip-flop at x y in microns with a flip
+# the small case at fixed places, the flip-flop at x y in microns with a flip
 proc hand_placed {x y flip} {
     set block [ord::get_db_block]
     foreach {name cell_x cell_y cell_flip} [list a_hi 2.4 11.34 R0 a_in 4.8 11.34 R0 a_out 7.2 11.34 R0 \

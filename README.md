@@ -41,7 +41,9 @@ In OpenROAD, read the kit's technology LEF and cell LEF, then twgate's LEF
 and Liberty beside the kit's Liberty of the same corner, and source
 `flow/twgate.tcl`. Its procedures make the always-on rows in given areas and
 keep them apart from the kit's rows, place the taps and fillers of the
-always-on rows, and join supply pins by cell. `doc/openroad.rst` gives the
+always-on rows, and join supply pins by cell. For `twg_rdff_1` they also
+check the placement of the double-height cells, strap their VDD pins to the
+VDD grid and take out power-grid vias that land on cell wiring. `doc/openroad.rst` gives the
 order of the calls; the demonstration block `block/flow.tcl` uses them.
 
 ## Building and testing
@@ -65,10 +67,15 @@ ones just built. The separate steps are:
 | `make nand3-table` | `doc/study/nand3.rst` from the report of the last whole `signoff run signoff/nand3.toml` |
 | `make edge-charge` | `doc/rdff_edge_charge.rst`, the charge that eight extracted `twg_rdff_1` draw from VDDV at a clock edge, beside eight of the kit's flip-flops |
 
-`make test` runs the tcltest suite, `signoff run` on `signoff/twgate.toml`
-and `signoff/nand3.toml`, and the study's cross-checks, prints
-`signoff/pending`, and ends with the verdict line of each configuration. It
-fails if any of them fails.
+`make test` runs the tcltest suite, the project's own abutment check
+(`make abutment`), `signoff run` on `signoff/twgate.toml` and
+`signoff/nand3.toml`, and the study's cross-checks, prints
+`signoff/pending`, and ends with the verdict line of each. It fails if any
+of them fails. The abutment check places each cell only beside the cells its
+rows allow (always-on cells with each other, `twg_rdff_1` with itself and
+with kit cells) and runs the kit's DRC decks on the arrays. It stands in for
+the items of signoff's own abutment check that pair the two sites, which are
+listed in `signoff/pending`.
 
 `doc/study/nand3_decision.rst`, the decision section of the study's
 document, is a source file and is not generated.
@@ -109,8 +116,9 @@ any tool that is missing, and calls `make test`.
 A new cell needs its layout procedure in `layout/cells/`, its schematic in
 `cdl/`, its Verilog model in `verilog/`, an entry in `char/cells.tcl`, its
 name in `signoff/twgate.toml` with a `[[rebuilt]]` entry for its LEF, a row in
-the row template's cell table, and `make lef lib verilog`. Its row in
-`signoff/pending` goes.
+the row template's cell table, and `make lef lib verilog`. A cell on the
+kit's `CoreSite` also needs a `[[cell]]` entry that names its LEF alone,
+because the kit's LEF defines the site. Its row in `signoff/pending` goes.
 
 ## Layout of the repository
 
