@@ -12,17 +12,17 @@ MP3 ma D VDDV VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MP4 m1 cp ma VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MN4 m1 cb mb VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
 MN3 mb D VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
-MN5 m2 m1 VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
-MP5 m2 m1 VDDV VDDV sg13_lv_pmos m=1 w=1u l=130n ng=1
+MN5 m2 m1 VSS VSS sg13_lv_nmos m=1 w=1.11u l=130n ng=1
+MP5 m2 m1 VDDV VDDV sg13_lv_pmos m=1 w=1.5u l=130n ng=1
 MP6 mc m2 VDDV VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MP7 m1 cb mc VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MN7 m1 cp md VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
 MN6 md m2 VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
 * slave: transmission gate, inverter, keeper that RESTORE also turns off
-MN8 s1 cp m2 VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
-MP8 s1 cb m2 VDDV sg13_lv_pmos m=1 w=1u l=130n ng=1
-MN9 s2 s1 VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
-MP9 s2 s1 VDDV VDDV sg13_lv_pmos m=1 w=1.12u l=130n ng=1
+MN8 s1 cp m2 VSS sg13_lv_nmos m=1 w=1.11u l=130n ng=1
+MP8 s1 cb m2 VDDV sg13_lv_pmos m=1 w=1.5u l=130n ng=1
+MN9 s2 s1 VSS VSS sg13_lv_nmos m=1 w=1.11u l=130n ng=1
+MP9 s2 s1 VDDV VDDV sg13_lv_pmos m=1 w=1.68u l=130n ng=1
 MP10 sa RESTORE VDDV VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MP11 sb cp sa VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1
 MP12 s1 s2 sb VDDV sg13_lv_pmos m=1 w=420n l=130n ng=1

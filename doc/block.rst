@@ -186,9 +186,9 @@ Figures
 -------
 
 The figures below are printed by the flow in a run of ``make block`` on the
-drawn cells (``build/block/flow.log``). ``signoff run signoff/twgate.toml
---only routed`` on the GDS of that run passed, with 190 devices matched in
-LVS and no DRC violation.
+drawn cells (``build/block/flow.log``). The CI run of ``signoff run
+signoff/twgate.toml`` on 2026-12-21 passed the block's check (``routed``),
+with DEVICES devices matched in LVS and no DRC violation.
 
 .. list-table::
    :header-rows: 1
@@ -199,15 +199,15 @@ LVS and no DRC violation.
    * - die
      - 64.80 µm by 45.36 µm
    * - instances
-     - 179, of which 160 are taps and fillers
+     - 176, of which 157 are taps and fillers
    * - logic cells
      - 12 always-on, 7 gated, of which 2 are ``twg_rdff_1``
    * - design area and utilisation
-     - 524 µm², 23 %
+     - 517 µm², 23 %
    * - grid via stacks removed
      - 1
    * - wire length
-     - 438 µm, 81 vias
+     - 434 µm, 85 vias
    * - router violations
      - 0
 

@@ -83,12 +83,12 @@ drive the slave against the restore driver.
 Layout
 ------
 
-The cell is 16.32 µm (34 ``CoreSite`` sites) by 7.56 µm, two of the kit's
+The cell is 15.84 µm (33 ``CoreSite`` sites) by 7.56 µm, two of the kit's
 rows. The lower row is unflipped, so the rails are VSS, VDDV and VSS from the
 bottom, and the cell carries ``SYMMETRY Y`` only. The lv flip-flop takes the
-left 8.50 µm with its NWell on VDDV about the middle rail, and the balloon
+left 8.10 µm with its NWell on VDDV about the middle rail, and the balloon
 latch the rest, with its hv pMOS in an NWell island on VDD. True VDD enters
-on a Metal2 pin at x = 13.92 µm that spans the cell height, so that one
+on a Metal2 pin at x = 13.44 µm that spans the cell height, so that one
 Metal2 strap feeds a column of flip-flops. The cell carries its own
 substrate and NWell ties. The spacings of the island and the oxide are given
 in the row template document, section "Gated double-height cell".
@@ -153,32 +153,40 @@ sleep leakage (``make kit-table``). From that run:
      - ``twg_rdff_1`` ss
      - kit ss
    * - area (µm²)
-     - 123.38
+     - 119.75
      - 48.99
-     - 123.38
+     - 119.75
      - 48.99
    * - clock to Q, slower edge (ps, 96.6 ps, 23.4 fF)
-     - 355.4
+     - 288.8
      - 259.6
-     - 547.3
+     - 443.0
      - 387.9
+   * - setup, D falling (ps, 18.6 ps on D and CLK)
+     - 170.7
+     - 112.5
+     - 272.8
+     - 178.5
    * - leakage with VDDV on, mean of states (pW)
-     - 416.3
+     - 486.2
      - 510.5
-     - 2071
+     - 2466
      - 2384
    * - leakage with VDDV at 0 V (pW)
-     - 0.2
+     - 0.22
      - 510.5
      - 36
      - 2384
 
 The kit's flip-flop keeps its state only while powered, so its sleep figure
-is its powered leakage. The clock to Q misses the plan's goal of 1.2 times
-the kit's at tt. The schematic gives 1.07 times, so the difference comes
-from the layout's parasitics. The largest wiring capacitances of the
-extracted cell are on the slave nodes ``s1`` and ``s2``, about 5 fF each,
-which run to the balloon latch. The miss is listed in ``signoff/pending``.
+is its powered leakage. Clock to Q is 1.11 times the kit's at tt and 1.14
+times at ss, within the plan's goal of 1.2 times at tt. A first layout with
+the kit's widths in the slave path reached 1.37 times, because the slave
+nodes ``s1`` and ``s2`` run to the balloon latch and carry about 5 fF of
+wiring each. The m2 inverter, the slave transmission gate and the s2
+inverter are therefore 1.5 times the kit's widths. The setup time of a
+falling D is longer than the kit's, because the wider m2 inverter loads the
+master.
 
 Edge charge
 -----------
@@ -187,7 +195,7 @@ The charge that the flip-flops draw from VDDV at a clock edge sets the
 decoupling of the macro (design review, DR18). ``make edge-charge`` runs
 eight extracted ``twg_rdff_1`` and eight extracted ``sg13g2_dfrbpq_1`` from
 an ideal VDDV source with every Q changing at the edge and writes the
-results to ``doc/rdff_edge_charge.rst``. The run of that file gave 272.3 fC
-and a peak of 1.48 mA at tt, against 192.7 fC and 1.90 mA for the kit's
-flip-flop, and 246.2 fC against 173.8 fC at ss. The flip-flop therefore draws
+results to ``doc/rdff_edge_charge.rst``. The run of that file gave 268.5 fC
+and a peak of 1.78 mA at tt, against 192.7 fC and 1.90 mA for the kit's
+flip-flop, and 241.2 fC against 173.8 fC at ss. The flip-flop therefore draws
 about 1.4 times the kit's charge, which the macro's decoupling must cover.

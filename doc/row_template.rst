@@ -189,18 +189,19 @@ breaks the spacings in the table. The transistors are drawn as strips of
 diffusion with gates across (``twg::chain``) rather than from the kit's
 generators, because devices in series share their diffusion.
 
-In ``twg_rdff_1`` the lv flip-flop takes the left 8.50 µm: the slave latch,
+In ``twg_rdff_1`` the lv flip-flop takes the left 8.10 µm: the slave latch,
 the s2 inverter and the rb inverter in the lower row, the output inverter,
 transmission gate, master latch and clock inverters in the upper row. The
-balloon latch takes the rest, with the island from x 10.34 to 13.78 µm. The
+balloon latch takes the rest, with the island from x 9.94 to 13.38 µm. The
 island's pMOS sources and its tie meet on a Metal2 line over the left pMOS
 strip, and one Metal2 bar at y 3.00 µm joins that line to the VDD track at
-x 13.92 µm.
+x 13.44 µm.
 
-Metal2 in the cell is vertical and short except that bar: s1, s2, cb and cp
-cross the middle rail, and m1, m2, cp and rb join their nMOS and pMOS
-drains where a Metal1 join would block the tracks between the rows of
-devices. The signal pins are on Metal1, each over at least one Metal2 track.
+Metal2 in the cell is mostly vertical and short: s1, s2, cb and cp cross
+the middle rail, and m1, m2, cp and rb join their nMOS and pMOS drains where
+a Metal1 join would block the tracks between the rows of devices. Besides
+the VDD bar, two short horizontal pieces join the two drain pairs of m2 over
+its nMOS (y 7.15 to 7.35 µm) and step s2 across the middle rail. The signal pins are on Metal1, each over at least one Metal2 track.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ devices. The signal pins are on Metal1, each over at least one Metal2 track.
      - the middle rail, SHAPE ABUTMENT
    * - VDD
      - Metal2
-     - the track at x 13.92 µm
+     - the track at x 13.44 µm
    * - VSS
      - Metal1
      - both outer rails, two ports that the level above joins
@@ -309,8 +310,8 @@ Cells
      - 1.814, 3.629, 7.258
      - none
    * - ``twg_rdff_1``
-     - 16.32
-     - 123.379
+     - 15.84
+     - 119.750
      - 28 lv devices of the flip-flop, 16 hv devices of the balloon latch
 
 The header's unit is one pMOS finger of the full pMOS height, 0.60 µm wide,

@@ -183,10 +183,10 @@ test gated-1.1 "the flip-flop writes its views, double height on CoreSite with V
     set text [read_file [file join $dir out lef twg_rdff_1.lef]]
     set pins [lef_pins $text]
     list $status [written $dir] \
-        [regexp {SIZE 16\.320 BY 7\.560 ;\s+SYMMETRY Y ;\s+SITE CoreSite ;} $text] \
+        [regexp {SIZE 15\.840 BY 7\.560 ;\s+SYMMETRY Y ;\s+SITE CoreSite ;} $text] \
         [regexp -all -inline -line {^  PIN \S+$} $text] \
         [lsearch -all -inline -regexp [dict get $pins VDD] {^(SHAPE|LAYER Metal2)}] \
-        [expr {[regexp {RECT 13\.790 0\.000 14\.050 } [join [dict get $pins VDD]]] && [regexp {RECT 13\.790 \S+ 14\.050 7\.560 } [join [dict get $pins VDD]]]}] \
+        [expr {[regexp {RECT 13\.310 0\.000 13\.570 } [join [dict get $pins VDD]]] && [regexp {RECT 13\.310 \S+ 13\.570 7\.560 } [join [dict get $pins VDD]]]}] \
         [lsearch -inline [dict get $pins VDDV] SHAPE*] [llength [lsearch -all [dict get $pins VSS] PORT]]
 } -result {0 {gds/twg_rdff_1.gds lef/twg_rdff_1.lef mag/twg_rdff_1.mag} 1 {{  PIN D} {  PIN CLK} {  PIN SAVE} {  PIN RESTORE} {  PIN Q} {  PIN VDDV} {  PIN VDD} {  PIN VSS}} {{LAYER Metal2 ;}} 1 {SHAPE ABUTMENT ;} 2}
 
@@ -221,8 +221,8 @@ quit -noprompt}
     return $results
 }
 
-# a 4.80 um cell with a VDDV well over its left part, or the flip-flop's
-# outline, each with body
+# a 4.80 um cell with a VDDV well over its left part, or a 16.32 um one
+# with the well over its left 8.50 um, each with body
 proc small {name args} {
     lassign [list {{0 1.92}} 3.84 {}] wells track body
     foreach {key value} $args {

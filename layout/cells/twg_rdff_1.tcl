@@ -1,88 +1,87 @@
-# the flip-flop's VDDV well ends at x 8.50; the balloon latch takes the rest
-twg::gated_cell twg_rdff_1 16.32 {{0 8.50}} 13.92 {
-    set edge 8.50
+# the flip-flop's VDDV well ends at x 8.10; the balloon latch takes the rest
+twg::gated_cell twg_rdff_1 15.84 {{0 8.10}} 13.44 {
+    set edge 8.10
+    set track 13.44
 
-    # lower row: s2 inverter, slave keeper and rb inverter
-    set la [twg::chain n 0.40 0.50 {s2 {c5 0.74} vss}]
-    twg::chain p 0.40 3.30 {s2 {c5 1.12} vdd} down
-    set x [expr {[dict get $la end] + 0.21}]
+    # lower row: s2 inverter in two fingers about s2, then the slave keeper
+    # and the rb inverter, with s1 under the transmission gate's s1
+    set la [twg::chain n 0.40 0.50 {vss {c5 0.555} s2 {c5b 0.555} vss2}]
+    twg::chain p 0.40 3.30 {vdd {c5 0.84} s2 {c5b 0.84} vdd2} down
+    set x 1.99
     set lb [twg::chain n $x 0.50 {s1 {c2 0.42} {- 1.145} {c3 0.42} {- 0.80} {c4 0.42} vss {c6 0.42} rb}]
     twg::chain p $x 3.30 {s1 {c2 0.42} {- 1.145} {c3 0.42} {- 0.80} {c4 0.42} vdd {c6 0.42} rb} down
 
-    # upper row: output inverter, transmission gate and m1 inverter in two
-    # fingers, master latch with the cp inverter, cb inverter
-    set ua [twg::chain n 0.40 7.06 {vss {cq 0.74} q} down]
-    twg::chain p 0.40 4.26 {vdd {cq 1.12} q}
+    # upper row: output inverter, m2 inverter and transmission gate in two
+    # fingers each, master latch with the cp inverter in one strip; cb inverter
+    set ua [twg::chain n 0.40 7.06 {q {cq 0.74} vss {k1 0.68} m2 {c1 0.555} s1 {c1b 0.555} m2b {k2 0.43} vss2 {m 0.42} {- 0.76} {x2 0.42} m1 {x1 0.42} {- 0.76} {d 0.42} vss3 {c0b 0.74} cp} down]
+    twg::chain p 0.40 4.26 {q {cq 1.12} vdd {k1 1.0} m2 {c1 0.75} s1 {c1b 0.75} m2b {k2 0.5} vdd2 {m 0.42} {- 0.76} {x2 0.42} m1 {x1 0.42} {- 0.76} {d 0.42} vdd3 {c0b 1.12} cp}
     set x [expr {[dict get $ua end] + 0.21}]
-    set ub [twg::chain n $x 7.06 {s1 {c1 0.74} m2 {k1 0.37} vss {k2 0.37} m2b} down]
-    twg::chain p $x 4.26 {s1 {c1 1.0} m2 {k1 0.5} vdd {k2 0.5} m2b}
-    set x [expr {[dict get $ub end] + 0.21}]
-    set uc [twg::chain n $x 7.06 {vss {m 0.42} {- 0.76} {x2 0.42} m1 {x1 0.42} {- 0.76} {d 0.42} vss2 {c0b 0.74} cp} down]
-    twg::chain p $x 4.26 {vdd {m 0.42} {- 0.76} {x2 0.42} m1 {x1 0.42} {- 0.76} {d 0.42} vdd2 {c0b 1.12} cp}
-    set x [expr {[dict get $uc end] + 0.21}]
     set ud [twg::chain n $x 7.06 {cb {c0 0.74} vss} down]
     twg::chain p $x 4.26 {cb {c0 1.12} vdd}
 
     # supply straps
-    foreach {chain x} [list $la vss $lb vss] {
+    foreach {chain x} [list $la vss $la vss2 $lb vss] {
         set x [dict get $chain $x]
         twg::rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.60
         twg::rect metal1 [expr {$x - 0.13}] 3.20 [expr {$x + 0.13}] 3.78
     }
-    foreach {chain x} [list $ua vss $ub vss $uc vss $uc vss2 $ud vss] {
+    foreach {chain x} [list $ua vss $ua vss2 $ua vss3 $ud vss] {
         set x [dict get $chain $x]
         twg::rect metal1 [expr {$x - 0.13}] 3.78 [expr {$x + 0.13}] 4.36
         twg::rect metal1 [expr {$x - 0.13}] 6.96 [expr {$x + 0.13}] 7.56
     }
 
     # gates shared by nMOS and pMOS
-    foreach {chain gate} [list $la c5 $lb c2 $lb c6] {
+    foreach {chain gate} [list $la c5 $la c5b $lb c2 $lb c6] {
         set x [dict get $chain $gate]
         twg::rect poly [expr {$x - 0.065}] 0.32 [expr {$x + 0.065}] 3.48
     }
-    foreach {chain gate} [list $ua cq $ub k1 $ub k2 $uc m $uc d $uc c0b $ud c0] {
+    foreach {chain gate} [list $ua cq $ua k1 $ua k2 $ua m $ua d $ua c0b $ud c0] {
         set x [dict get $chain $gate]
         twg::rect poly [expr {$x - 0.065}] 4.08 [expr {$x + 0.065}] 7.24
     }
 
-    # lower row tracks: s2 on 1.52, s1 on 1.92, RESTORE on 2.40, all
-    # leaving on the right for the balloon latch
+    # lower row tracks: s2 on 1.51 and s1 on 2.22, RESTORE on 2.64, all
+    # leaving on the right for the balloon latch. s1 and s2 switch against
+    # each other, so their tracks are as far apart as the keeper's pads allow.
     set xs2 [expr {$edge + 0.20}]
     set xs1 [expr {$edge - 0.20}]
-    set xr [expr {$edge - 0.60}]
-    set x [dict get $la s2]
-    twg::rect metal2 [expr {$x - 0.10}] 0.76 [expr {$x + 0.10}] 6.11
-    twg::via $x 0.87
-    twg::via $x 2.74
-    twg::via $x 1.52
-    twg::via $x 6.00
-    twg::wire metal1 0.16 $x 1.52 $xs2 1.52 $xs2 2.44
-    twg::poly_contact [dict get $lb c2] 1.52
-    twg::poly_contact [dict get $la c5] 1.92
-    twg::wire metal1 0.16 [dict get $la c5] 1.92 $xs1 1.92 $xs1 2.865
+    set xr [expr {$edge - 0.62}]
+    set s2 [dict get $la s2]
+    set xq [expr {[dict get $ua cq] + 0.145}]
+    twg::wire metal2 0.20 $s2 0.78 $s2 3.78 $xq 3.78 $xq 5.90
+    twg::via $s2 0.78
+    twg::via $s2 2.88
+    twg::via $s2 1.51
+    twg::wire metal1 0.16 $s2 1.51 $xs2 1.51 $xs2 2.44
+    twg::poly_contact [dict get $lb c2] 1.51
+    set c5 [dict get $la c5]
+    set c5b [dict get $la c5b]
+    twg::rect poly [expr {$c5 - 0.065}] 2.15 [expr {$c5b + 0.065}] 2.29
+    twg::poly_contact $c5b 2.22
+    twg::wire metal1 0.16 $c5b 2.22 $xs1 2.22 $xs1 2.865
     set x [dict get $lb s1]
-    twg::rect metal2 [expr {$x - 0.10}] 0.60 [expr {$x + 0.10}] 6.80
+    twg::rect metal2 [expr {$x - 0.10}] 0.60 [expr {$x + 0.10}] 6.91
     twg::via $x 0.71
     twg::via $x 3.09
-    twg::via $x 1.92
-    twg::via $x 4.76
-    twg::via $x 6.69
+    twg::via $x 2.22
+    twg::via $x 4.60
+    twg::via $x 6.80
 
     # keeper clocks: cb to the nMOS and cp to the pMOS on their own Metal2
     set c3 [dict get $lb c3]
-    set xcb 2.45
-    set xcp 3.60
-    twg::rect poly [expr {$xcb - 0.15}] 0.99 [expr {$c3 + 0.065}] 1.29
+    set xcb 4.12
+    set xcp 3.30
+    twg::rect poly [expr {$c3 - 0.065}] 0.99 [expr {$xcb + 0.15}] 1.29
     twg::poly_contact $xcb 1.14
     twg::via $xcb 1.14
-    twg::rect metal1 [expr {$xcb - 0.21}] 1.03 [expr {$xcb + 0.21}] 1.25
-    twg::rect poly [expr {$c3 - 0.065}] 2.55 [expr {$xcp + 0.10}] 2.75
-    twg::rect poly [expr {$xcp - 0.10}] 2.25 [expr {$xcp + 0.10}] 2.75
-    twg::poly_contact $xcp 2.40
-    twg::via $xcp 2.40
-    twg::rect metal1 [expr {$xcp - 0.21}] 2.29 [expr {$xcp + 0.21}] 2.51
+    twg::rect metal1 [expr {$xcb - 0.15}] 0.95 [expr {$xcb + 0.15}] 1.25
+    twg::rect poly [expr {$xcp - 0.15}] 2.49 [expr {$c3 + 0.065}] 2.79
+    twg::poly_contact $xcp 2.64
+    twg::via $xcp 2.64
+    twg::rect metal1 [expr {$xcp - 0.21}] 2.53 [expr {$xcp + 0.21}] 2.75
     twg::rect metal2 [expr {$xcb - 0.10}] 1.03 [expr {$xcb + 0.10}] 5.79
-    twg::rect metal2 [expr {$xcp - 0.10}] 2.29 [expr {$xcp + 0.10}] 6.17
+    twg::rect metal2 [expr {$xcp - 0.10}] 2.53 [expr {$xcp + 0.10}] 6.17
 
     # rb and RESTORE
     set c4 [dict get $lb c4]
@@ -94,53 +93,64 @@ twg::gated_cell twg_rdff_1 16.32 {{0 8.50}} 13.92 {
     twg::via $rb 0.71
     twg::via $rb 3.09
     twg::rect poly [expr {$c4 - 0.065}] 2.55 [expr {$c6 + 0.065}] 2.75
-    twg::poly_contact $c6 2.40
-    twg::wire metal1 0.16 $c6 2.40 $xr 2.40
-    set pin(RESTORE) [list [expr {$c6 + 0.30}] 2.32 [expr {$xr - 0.30}] 2.48]
-    twg::poly_contact $xr 2.40
-    twg::rect poly $xr 2.30 [expr {$edge + 0.26}] 2.50
+    twg::poly_contact $c6 2.64
+    twg::wire metal1 0.16 $c6 2.64 $xr 2.64
+    set pin(RESTORE) [list [expr {$c6 + 0.30}] 2.56 [expr {$xr - 0.30}] 2.72]
+    twg::poly_contact $xr 2.64
+    twg::rect poly $xr 2.54 [expr {$edge + 0.26}] 2.74
 
-    # s2 to the output inverter
-    set x [dict get $ua vss]
-    twg::rect poly [expr {$x - 0.15}] 5.85 [dict get $ua cq] 6.15
-    twg::poly_contact $x 6.00
-    twg::rect metal1 [expr {$x - 0.15}] 5.70 [expr {$x + 0.15}] 6.10
+    # s2 to the output inverter, on a pad that fits between Q and m1
+    twg::poly_contact $xq 5.85
+    twg::via1 $xq 5.85
+    twg::rect metal1 [expr {$xq - 0.14}] 5.68 [expr {$xq + 0.14}] 6.02
     set x [dict get $ua q]
-    set pin(Q) [list [expr {$x - 0.13}] 4.28 [expr {$x + 0.13}] 7.04]
+    set pin(Q) [list [expr {$x - 0.08}] 4.28 [expr {$x + 0.08}] 7.04]
 
-    # transmission gate clocks
-    set c1 [dict get $ub c1]
-    twg::poly_contact $c1 5.52
-    twg::rect metal1 [expr {$c1 - 0.13}] 5.44 [expr {$c1 + 0.13}] 5.76
-    twg::poly_contact $c1 6.06
-    set m2 [dict get $ub m2]
+    # transmission gate clocks: both pMOS gates joined above their strip
+    # and taken to cb on the right finger, both nMOS gates joined below
+    # theirs and taken to cp on the left finger
+    set c1 [dict get $ua c1]
+    set c1b [dict get $ua c1b]
+    twg::rect poly [expr {$c1 - 0.065}] 5.08 [expr {$c1b + 0.065}] 5.21
+    twg::rect poly [expr {$c1b - 0.065}] 5.21 [expr {$c1b + 0.065}] 5.53
+    twg::poly_contact [expr {$c1b + 0.055}] 5.68
+    twg::rect poly [expr {$c1 - 0.065}] 6.305 [expr {$c1b + 0.065}] 6.435
+    twg::rect poly [expr {$c1 - 0.085}] 6.21 [expr {$c1 + 0.215}] 6.305
+    twg::poly_contact [expr {$c1 + 0.065}] 6.06
 
-    # m2: nMOS drains on 6.44, pMOS drains on 5.00 to the keeper gate,
-    # joined in Metal2 at the second finger
-    set m2b [dict get $ub m2b]
-    set m [dict get $uc m]
-    twg::wire metal1 0.16 $m2 6.44 $m2b 6.44 $m2b 6.75
-    twg::wire metal1 0.16 $m2 5.00 [expr {$m - 0.035}] 5.00
-    twg::rect metal1 [expr {$m2b - 0.08}] 4.74 [expr {$m2b + 0.08}] 5.00
+    # m2: each drain pair on its own Metal2, joined over the nMOS; the
+    # right pair feeds the keeper gate on 5.00
+    set m2 [dict get $ua m2]
+    set m2b [dict get $ua m2b]
+    set m [dict get $ua m]
+    twg::rect metal2 [expr {$m2 - 0.10}] 4.49 [expr {$m2 + 0.10}] 7.35
+    twg::via $m2 4.60
+    twg::via $m2 6.80
+    twg::rect metal2 [expr {$m2b - 0.10}] 4.34 [expr {$m2b + 0.10}] 7.35
+    twg::via $m2b 4.45
+    twg::via $m2b 6.80
+    twg::rect metal2 [expr {$m2 - 0.10}] 7.15 [expr {$m2b + 0.10}] 7.35
+    twg::wire metal1 0.16 $m2b 5.00 [expr {$m - 0.035}] 5.00
     twg::poly_contact [expr {$m - 0.035}] 5.00
-    twg::rect metal2 [expr {$m2b - 0.10}] 4.40 [expr {$m2b + 0.10}] 6.99
-    twg::via $m2b 4.51
-    twg::via $m2b 6.875
 
-    # m1 to both fingers
-    set k1 [dict get $ub k1]
-    set k2 [dict get $ub k2]
-    set m1 [dict get $uc m1]
-    twg::rect poly $k1 5.24 $k2 5.44
+    # m1 to both fingers: up past the Q inverter's wide drain to the left
+    # finger, and dropped to 5.30 where the cb via sits above it
+    set k1 [dict get $ua k1]
+    set k2 [dict get $ua k2]
+    set m1 [dict get $ua m1]
+    set x [expr {$k1 + 0.145}]
+    set left [expr {$c1 + 0.105}]
+    set right [expr {$m + 0.305}]
+    twg::poly_contact $x 5.62
     twg::poly_contact $k2 5.34
-    twg::wire metal1 0.16 $k2 5.34 $m1 5.34 $m1 4.66
+    twg::wire metal1 0.16 $x 5.62 $left 5.62 $left 5.34 $right 5.34 $right 5.30 $m1 5.30 $m1 4.66
     twg::rect metal2 [expr {$m1 - 0.10}] 4.36 [expr {$m1 + 0.10}] 6.96
     twg::via $m1 4.47
     twg::via $m1 6.85
 
     # master clocks: N7 cp and P7 cb, N4 cb and P4 cp
-    set x2 [dict get $uc x2]
-    set x1 [dict get $uc x1]
+    set x2 [dict get $ua x2]
+    set x1 [dict get $ua x1]
     twg::rect poly [expr {$x2 - 0.065}] 6.06 [expr {$x2 + 0.065}] 6.46
     twg::poly_contact $x2 6.06
     set jog [expr {$x2 - 0.485}]
@@ -156,22 +166,22 @@ twg::gated_cell twg_rdff_1 16.32 {{0 8.50}} 13.92 {
 
     # clock tracks: cb on 5.68, cp on 6.06
     set cb [dict get $ud cb]
-    set cp [dict get $uc cp]
-    twg::wire metal1 0.16 $c1 5.68 $cb 5.68
-    twg::wire metal1 0.16 $c1 6.06 $cp 6.06 $cp 6.40
+    set cp [dict get $ua cp]
+    twg::wire metal1 0.16 [expr {$c1b + 0.055}] 5.68 $cb 5.68
+    twg::wire metal1 0.16 [expr {$c1 + 0.065}] 6.06 $cp 6.06 $cp 6.40
     twg::via $xcb 5.68
     twg::via $xcp 6.06
-    twg::poly_contact [dict get $uc c0b] 5.68
+    twg::poly_contact [dict get $ua c0b] 5.68
     twg::rect metal2 [expr {$cp - 0.10}] 4.71 [expr {$cp + 0.10}] 6.80
     twg::via $cp 4.82
     twg::via $cp 6.69
     twg::rect metal1 [expr {$cb - 0.08}] 4.28 [expr {$cb + 0.08}] 7.04
 
     # D and CLK
-    set x [dict get $uc d]
+    set x [dict get $ua d]
     twg::rect poly [expr {$x - 0.435}] 4.85 [expr {$x + 0.065}] 5.15
     twg::poly_contact [expr {$x - 0.285}] 5.00
-    set pin(D) [list [expr {$x - 0.465}] 4.85 [expr {$x - 0.105}] 5.15]
+    set pin(D) [list [expr {$x - 0.585}] 4.85 [expr {$x - 0.105}] 5.15]
     set x [dict get $ud c0]
     twg::rect poly $x 5.70 [expr {$x + 0.285}] 6.00
     twg::poly_contact [expr {$x + 0.135}] 5.85
@@ -290,7 +300,7 @@ twg::gated_cell twg_rdff_1 16.32 {{0 8.50}} 13.92 {
     twg::wire metal2 0.26 $supply 1.05 $supply 6.42
 
     # the island's supply joins the VDD track
-    twg::wire metal2 0.22 $supply 3.00 13.92 3.00
+    twg::wire metal2 0.22 $supply 3.00 $track 3.00
 
     # pSD at the left side, where a neighbour's pSD meets it
     twg::implant 0 1.66 1.30 3.60
