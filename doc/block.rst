@@ -188,7 +188,7 @@ Figures
 The figures below are printed by the flow in a run of ``make block`` on the
 drawn cells (``build/block/flow.log``). The CI run of ``signoff run
 signoff/twgate.toml`` on 2026-12-21 passed the block's check (``routed``),
-with DEVICES devices matched in LVS and no DRC violation.
+with 190 devices matched in LVS and no DRC violation.
 
 .. list-table::
    :header-rows: 1

@@ -127,8 +127,8 @@ the bit's leakage, the larger of the two stored values:
      - 0.223
      - 35.9
    * - leakage with VDDV on (pW)
-     - 416.2
-     - 2186
+     - 469.2
+     - 2557
 
 Two planted faults must make the bench fail, each a patch in
 ``tests/faults/`` that changes the layout procedure and the CDL together:

@@ -122,7 +122,10 @@ signoff's abutment check places every pair of row cells side by side and
 about both rails, whatever their site. Once the library holds a cell on
 ``CoreSite`` (``twg_rdff_1``), it also places kit cells beside every row cell,
 so always-on cells meet kit cells and the gated flip-flop side by side, which
-the rows never do, and those junctions break TGO.b, TGO.e, NW.c1 and NW.d1.
+the rows never do. Those junctions break NW.d1, TGO.b, TGO.e, TGO.f, pSD.k,
+NW.b and Cnt.b in the single rows and NW.c1, TGO.b, TGO.e and NW.b in the double
+rows, and the items stay in ``signoff/pending`` as tool rows, with the
+project's own check (section Abutment) in their place.
 The routed block keeps a band of two rows between its domains, so no layout
 checks an always-on row against a gated row along VSS yet. The macro, whose
 always-on row shares the lower VSS rail of its gated rows, will be the first.
@@ -166,10 +169,10 @@ VSS rail.
        2.04 µm from the cell side) and to the rows across both rails; NW.f
        (0.24 µm) to the substrate ties under the rails
    * - ThickGateOx
-     - 0.45 µm from both rails and 0.86 µm from both sides
+     - 0.45 µm from both rails and at least 0.86 µm from both sides
      - TGO.b to the ties of the rows across and TGO.e (0.90 µm) to a
-       cell's oxide across a rail; TGO.e to the oxide of an always-on cell
-       or tap beside it, which runs to its own side
+       cell's oxide across a rail; TGO.e to the oxide of another
+       ``twg_rdff_1`` beside it in either flip
    * - VDD pin
      - Metal2, 0.26 µm wide, over the full height on a 0.48 µm track
      - one strap feeds a column; two tracks one site apart in rows above

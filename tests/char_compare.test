@@ -243,9 +243,10 @@ test specify-1.3 "the committed twg_rdff_1 model's delays and checks are the rul
     set found {}
     regexp {\(posedge CLK => \(Q : D\)\) = \(([-0-9.]+), ([-0-9.]+)\);} $model -> rise fall
     set arc [kit_table::clock_arc $flop 0.0966 0.0234]
+    # a swap shows only if the two entries lie more than twice the tolerance apart
     lappend found [expr {abs($rise * 1e3 - [dict get $arc cell_rise]) < 0.5}] \
         [expr {abs($fall * 1e3 - [dict get $arc cell_fall]) < 0.5}] \
-        [expr {abs([dict get $arc cell_rise] - [dict get $arc cell_fall]) > 10}]
+        [expr {abs([dict get $arc cell_rise] - [dict get $arc cell_fall]) > 2 * 0.5}]
     foreach edge {rise fall} word {posedge negedge} {
         regexp "\\\$setuphold \\(posedge CLK, $word D, (\[-0-9.\]+), (\[-0-9.\]+), notifier\\);" $model -> setup hold
         lappend found [expr {abs($setup * 1e3 - [kit_table::constraint $flop setup_rising $edge 0.0186]) < 0.5}] \
