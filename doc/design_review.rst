@@ -275,8 +275,12 @@ in for parts not yet drawn.
        the decoupling taking at most 70% of the budget. It is checked again
        on the first extracted ``twg_rdff_1``, and the macro document gives
        the droop against header width.
-     - Spec row ``droop`` and the macro document's table.
-     - Not built yet, listed in ``signoff/pending``.
+     - Spec row ``droop`` and the macro document's table; for the cell,
+       ``make edge-charge`` (``doc/rdff_edge_charge.rst``).
+     - Cell figure measured: eight extracted ``twg_rdff_1`` draw 268.5 fC
+       at tt and 241.2 fC at ss, about 1.4 times eight extracted
+       ``sg13g2_dfrbpq_1``, so the 190 fC of the plan's target is low. The
+       macro is listed in ``signoff/pending``.
    * - DR19
      - high
      - Thin-oxide decoupling tunnels whenever VDDV is on. The kit's
