@@ -186,9 +186,9 @@ test: layout study block characterise models
 	$(call need,$(SIGNOFF),signing off)
 	@mkdir -p $(BUILD)/logs
 	@status=0; \
-	$(TCLSH) tests/all.tcl || status=1; \
 	$(ABUTMENT) > $(BUILD)/logs/abutment.log 2>&1 || status=1; \
 	cat $(BUILD)/logs/abutment.log; \
+	$(TCLSH) tests/all.tcl || status=1; \
 	for config in twgate nand3; do \
 	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/logs/signoff.$$config.log 2>&1 || status=1; \
 	    cat $(BUILD)/logs/signoff.$$config.log; \

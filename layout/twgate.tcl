@@ -88,13 +88,17 @@ proc twg::check_layer {layer} {
     }
 }
 
-proc twg::rect {layer x1 y1 x2 y2} {
-    check_layer $layer
-    foreach value [list $x1 $y1 $x2 $y2] {
+proc twg::numbers {what args} {
+    foreach value $args {
         if {![string is double -strict $value]} {
-            error "twgate: coordinate '$value' is not a number"
+            error "twgate: $what '$value' is not a number"
         }
     }
+}
+
+proc twg::rect {layer x1 y1 x2 y2} {
+    check_layer $layer
+    numbers coordinate $x1 $y1 $x2 $y2
     lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "twgate: empty $layer rectangle $x1 $y1 $x2 $y2 on the 0.005 um grid"
@@ -529,11 +533,7 @@ proc twg::island {x1 y1 x2 y2} {
     variable well_space
     variable tie_half
     variable tie_space
-    foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is double -strict $value]} {
-            error "twgate: island coordinate '$value' is not a number"
-        }
-    }
+    numbers "island coordinate" $x1 $y1 $x2 $y2
     set island [list $x1 $y1 $x2 $y2]
     set top [expr {$gated_height - $gated_nwell_bottom}]
     set kit_top [expr {$gated_height - $kit_nwell_bottom}]
@@ -574,11 +574,7 @@ proc twg::oxide {x1 y1 x2 y2} {
     variable gated_height
     variable oxide_rail
     variable oxide_side
-    foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is double -strict $value]} {
-            error "twgate: oxide coordinate '$value' is not a number"
-        }
-    }
+    numbers "oxide coordinate" $x1 $y1 $x2 $y2
     if {$y1 < $oxide_rail - 1e-6 || $y2 > $gated_height - $oxide_rail + 1e-6} {
         error "twgate: oxide $y1 to $y2 comes within $oxide_rail um of a VSS rail"
     }

@@ -65,17 +65,13 @@ proc named {output} {
     lsort $found
 }
 
-test abutment-1.1 "the arrays of the library's cells pass" -setup {
-    built $cells
-} -body {
-    lassign [abutment real $cells] status output
-    list $status [regexp -all -line {^abutment_(twg_aon|CoreSite): \d+ cells, 0 violations$} $output]
-} -result {0 2}
+# the arrays that make abutment writes, which make test runs first
+set arrays [file join $root build abutment]
 
 test abutment-1.2 "the arrays hold every pair that the rows allow and nothing else" -setup {
     foreach name {abutment_twg_aon abutment_CoreSite} {
-        if {![file exists [file join $scratch real $name.gds]]} {
-            error "no $name.gds from abutment-1.1"
+        if {![file exists [file join $arrays $name.gds]]} {
+            error "no [file join $arrays $name.gds], run make abutment first"
         }
     }
 } -body {
@@ -86,7 +82,7 @@ test abutment-1.2 "the arrays hold every pair that the rows allow and nothing el
         close $file
         dict lappend sites $site $name
     }
-    set lines [exec klayout -b -r [case abutment_coverage.py] -rd folder=[file join $scratch real] \
+    set lines [exec klayout -b -r [case abutment_coverage.py] -rd folder=$arrays \
         -rd aon=[dict get $sites twg_aon] -rd gated=[dict get $sites CoreSite] 2>@1]
     set short {}
     foreach line [split [string trim $lines] \n] {

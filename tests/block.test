@@ -176,14 +176,34 @@ proc read_rows_and_flops {path} {
     return [list $rows [lsort -index 0 $flops]]
 }
 
+# twg_demo with one line changed, written beside the run
+proc demo_variant {name from to} {
+    set file [open [file join $::root block twg_demo.v]]
+    set text [read $file]
+    close $file
+    if {[string first $from $text] < 0} {
+        error "twg_demo.v has no line '$from'"
+    }
+    file mkdir [file join $::scratch variants]
+    set path [file join $::scratch variants $name.v]
+    set file [open $path w]
+    puts -nonewline $file [string map [list $from $to] $text]
+    close $file
+    return $path
+}
+
 test flow-1.1 "a retention flip-flop with VDD on VDDV in the netlist stops the flow" -body {
-    lassign [flow rdff_on_vddv [file join $cases block_rdff_on_vddv.v]] status output
+    set netlist [demo_variant rdff_on_vddv \
+        "twg_rdff_1 g_q1 (.CLK(clk), .D(q0), .SAVE(save_int), .RESTORE(restore_int), .Q(q1));" \
+        "wire VDDV;\n    twg_rdff_1 g_q1 (.CLK(clk), .D(q0), .SAVE(save_int), .RESTORE(restore_int), .Q(q1), .VDD(VDDV), .VDDV(VDDV));"]
+    lassign [flow rdff_on_vddv $netlist] status output
     list $status [string match "*g_q1 (twg_rdff_1) has VDD on VDDV, which would put its balloon latch off the true supply*" $output] \
         [string match "*twg_demo flow: done*" $output] [file exists [file join $scratch rdff_on_vddv run twg_demo.odb]]
 } -result {1 1 0 0}
 
 test flow-1.2 "a retention flip-flop left out of the domain stops the flow" -body {
-    lassign [flow rdff_outside [file join $cases block_rdff_outside.v]] status output
+    set netlist [demo_variant rdff_outside "twg_rdff_1 g_q2 (" "twg_rdff_1 a_q2 ("]
+    lassign [flow rdff_outside $netlist] status output
     list $status [string match "*a_q2 (twg_rdff_1) is outside GATED, where its VDDV rails would meet VDD*" $output]
 } -result {1 1}
 
