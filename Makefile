@@ -169,6 +169,19 @@ edge-charge: $(BUILD)/extracted/stamp $(BUILD)/extracted/sg13g2_dfrbpq_1.spice
 	    || { tail -n 5 $(BUILD)/logs/edge_charge.log; exit 1; }
 	@cat $(BUILD)/logs/edge_charge.log
 
+# on-resistance and off current of the header switches beside an estimate
+# from the bare device, on the extracted cells
+.PHONY: header-table
+header-table: $(BUILD)/extracted/stamp
+	$(call need,$(NGSPICE),the header switch table)
+	$(call need_kit,the header switch table)
+	@mkdir -p $(BUILD)/logs
+	@$(TCLSH) benches/header_table.tcl -kit $(PDK_ROOT)/$(KIT) -netlists $(BUILD)/extracted -lef lef \
+	    -corners "$(foreach corner,tt ss,$(corner) $(wordlist 1,3,$(CORNER_$(corner))))" -jobs $(JOBS) \
+	    -work $(BUILD)/header_table -out doc/header_switch.rst > $(BUILD)/logs/header_table.log 2>&1 \
+	    || { tail -n 5 $(BUILD)/logs/header_table.log; exit 1; }
+	@cat $(BUILD)/logs/header_table.log
+
 tests:
 	$(TCLSH) tests/all.tcl
 

@@ -1,8 +1,7 @@
-sg13_hv_pmos switch figures per micron of width at the slow corner
-* run from a folder holding the kit's .spiceinit, with PDK=ihp-sg13g2
-.lib cornerMOShv.lib mos_ss
-.temp 125
-.param vdd=1.08
+sg13_hv_pmos switch figures per micron of width
+* a corner's header goes ahead of these lines and sets the models, the
+* temperature and vdd (header::device_deck in benches/header_switch.tcl)
+.options gmin=1e-18 abstol=1e-18
 
 * off: gate at VDD, drain at 0 V
 vsource_off source_off 0 {vdd}
@@ -19,9 +18,9 @@ xon drain_on gate_on source_on source_on sg13_hv_pmos w=1u l=0.4u ng=1
 .control
 set num_threads=1
 op
-let off_pa = abs(i(vdrain_off)) * 1e12
-let on_kohm = 0.05 / abs(i(vdrain_on)) / 1e3
-echo "off_pa_per_um = $&off_pa"
-echo "on_kohm_um = $&on_kohm"
+let off_pa = i(vdrain_off) * 1e12
+let on_ohm = 0.05 / i(vdrain_on)
+echo "hvpmos off_pa_um = $&off_pa"
+echo "hvpmos on_ohm_um = $&on_ohm"
 .endc
 .end

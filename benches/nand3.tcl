@@ -23,8 +23,17 @@ proc main {} {
     }
     spice::spill [file join $dir .spiceinit] [spice::spiceinit [spice::osdi_dir $header]]
 
-    set leakage [spice::run $dir leakage \
-        [nand3::leakage_deck $cell $ports $header_path $netlist_path $vdd] nand3 [nand3::leakage_names] "$cell leakage"]
+    # Where the sparse solver's gmin and source stepping both fail (the 16x hv
+    # sleep cell at ff), the same deck is solved again with KLU.
+    if {[catch {spice::run $dir leakage [nand3::leakage_deck $cell $ports $header_path $netlist_path $vdd] \
+            nand3 [nand3::leakage_names] "$cell leakage"} leakage]} {
+        if {![string match "*source stepping failed*" $leakage]} {
+            error $leakage
+        }
+        set leakage [spice::run $dir leakage_klu \
+            [nand3::leakage_deck $cell $ports $header_path $netlist_path $vdd "$nand3::leakage_options klu"] \
+            nand3 [nand3::leakage_names] "$cell leakage with KLU"]
+    }
     set delay [spice::run $dir delay \
         [nand3::delay_deck $cell $ports $header_path $netlist_path $vdd] nand3 [nand3::delay_names] "$cell delay"]
 

@@ -134,6 +134,20 @@ foreach name {a_header_4 a_header_1} {
     set header_x [expr {$header_x + [microns [[$inst getMaster] getWidth]] + 2 * $site_width}]
 }
 
+# the footer in the lowest always-on row; the block has no VSSV domain, so
+# the footer's VSSV is a ground net of its own that leaves on a pin below it
+set footer [$block findInst a_footer]
+set bottom_aon [lindex $aon_rows 0]
+$footer setOrient [$bottom_aon getOrient]
+$footer setLocation [dbu [expr {$core_left + 2 * $site_width + 0.96}]] [lindex [$bottom_aon getOrigin] 1]
+$footer setPlacementStatus FIRM
+set vssv [[$footer findITerm VSSV] getNet]
+if {$vssv eq "NULL"} {
+    fail "the footer's VSSV is on no net"
+}
+$vssv setSigType GROUND
+$vssv setSpecial
+
 run connect_twg_supplies -domain GATED
 
 # power grid: followpins in each domain and Metal4 straps, on which the pins
@@ -195,6 +209,21 @@ foreach strap $straps {
     odb::dbSBox_create $extension $metal4 {*}$strap STRIPE
 }
 
+# the block's pin for the footer's VSSV, on Metal2 at the die's lower edge
+# below the footer, fixed before the other pins are placed
+set metal2 [$tech findLayer Metal2]
+set footer_pin [[$footer findITerm VSSV] getBBox]
+set footer_x [expr {round(([$footer_pin xMin] + [$footer_pin xMax]) / 2.0 / [dbu $site_width]) * [dbu $site_width]}]
+set half [dbu 0.24]
+set bterm [$block findBTerm [$vssv getName]]
+if {$bterm eq "NULL"} {
+    fail "no block pin on net [$vssv getName]"
+}
+$bterm setSigType GROUND
+set bpin [odb::dbBPin_create $bterm]
+odb::dbBox_create $bpin $metal2 [expr {$footer_x - $half}] 0 [expr {$footer_x + $half}] [expr {2 * $half}]
+$bpin setPlacementStatus FIRM
+
 # placement
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.35
@@ -230,6 +259,10 @@ foreach inst $headers {
         odb::dbSBox_create $swire $via $x $rail_y STRIPE
     }
 }
+
+# the footer's VSSV strap to its pin, after the placement checks
+set strap [odb::dbSWire_create $vssv ROUTED]
+odb::dbSBox_create $strap $metal2 [expr {$footer_x - $half}] 0 [expr {$footer_x + $half}] [$footer_pin yMax] STRIPE
 
 # retention flip-flops' VDD pins to the VDD straps
 run add_twg_vdd_straps

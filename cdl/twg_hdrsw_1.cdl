@@ -1,4 +1,4 @@
 .SUBCKT twg_hdrsw_1 SLEEP VDDV VDD VSS
 *.PININFO SLEEP:I VDDV:B VDD:B VSS:B
-MP0 VDDV SLEEP VDD VDD sg13_hv_pmos m=4 w=600n l=400n ng=1
+MP0 VDDV SLEEP VDD VDD sg13_hv_pmos m=4 w=1980n l=400n ng=1
 .ENDS

@@ -4,10 +4,13 @@
 namespace eval char {
     variable cells {
         twg_hvinv_1 {kind logic functions {Y !A}}
+        twg_hvbuf_2 {kind logic functions {X A}}
+        twg_slpdrv_4 {kind logic functions {X A}}
         twg_tiehi   {kind tie functions {HI 1}}
         twg_tielo   {kind tie functions {LO 0}}
         twg_hdrsw_1 {kind switch switch SLEEP virtual VDDV}
         twg_hdrsw_4 {kind switch switch SLEEP virtual VDDV}
+        twg_ftrsw_1 {kind switch switch SLEEP_B virtual VSSV polarity footer}
         twg_tap     {kind tap}
         twg_fill_1  {kind filler}
         twg_fill_2  {kind filler}

@@ -23,6 +23,13 @@ namespace eval char {
     variable options {method=gear reltol=1e-4}
     variable leakage_options {gmin=1e-18 abstol=1e-18}
 
+    # A switch that is on joins its rail to the supply through tens of microns
+    # of channel, and the operating point of the 16-unit header at ss does not
+    # converge to 1e-18 A. Its supply current is gate and junction leakage far
+    # below this run's resolution.
+    variable on_switch_options {gmin=1e-18 abstol=1e-16}
+    variable on_switch_resolution 1e-15
+
     # ngspice resolves an operating point's supply current to a few abstol, so
     # a current below this bound is reported as the bound
     variable resolution 1e-17
@@ -251,8 +258,11 @@ proc char::arc_deck {cell ports pin output sense side points window max_step vdd
     set half [fmt [expr {$vdd * $delay_level}]]
     set low [fmt [expr {$vdd * $slew_low}]]
     set high [fmt [expr {$vdd * $slew_high}]]
+
+    # the run goes one step past the window, because its last time point can
+    # round to just below the stop time and the final level is read at stop
     lappend lines "" .control "set num_threads=1" \
-        "tran 1e-13 [fmt $stop] 0 [fmt $max_step]"
+        "tran 1e-13 [fmt [expr {$stop + $max_step}]] 0 [fmt $max_step]"
     set names {}
     for {set index 1} {$index <= [llength $points]} {incr index} {
         set y "v(${output}_$index)"
@@ -315,9 +325,8 @@ proc char::windows {context results} {
     return $windows
 }
 
-# supply current of every input state at its operating point; a switch cell's
-# virtual rail is held at the supply while on and at 0 V while off
-proc char::leakage_deck {cell ports inputs states vdd header netlist {virtual {}} {switch {}}} {
+# supply current of every input state at its operating point
+proc char::leakage_deck {cell ports inputs states vdd header netlist} {
     variable leakage_options
     set lines [deck_head "$cell leakage of each input state" $header $netlist $leakage_options]
     lappend lines "vhi hi 0 $vdd" "vlo lo 0 0"
@@ -328,11 +337,6 @@ proc char::leakage_deck {cell ports inputs states vdd header netlist {virtual {}
         set nets [dict create VSS 0 VDD vdd$index]
         dict for {pin bit} $state {
             dict set nets $pin [expr {$bit ? "hi" : "lo"}]
-        }
-        if {$virtual ne {}} {
-            dict set nets $virtual rail$index
-            set level [expr {[dict get $state $switch] ? 0 : $vdd}]
-            lappend lines "vrail$index rail$index 0 $level"
         }
         foreach port $ports {
             if {![dict exists $nets $port]} {
@@ -357,7 +361,45 @@ proc char::leakage_deck {cell ports inputs states vdd header netlist {virtual {}
 
 # charge into the switch pin over one rise and one fall, with the virtual rail
 # held at the supply as its decoupling holds it
-proc char::switch_deck {cell ports switch virtual vdd header netlist} {
+# a header is off while its pin is high, a footer while its pin is low
+proc char::switch_on {polarity state switch} {
+    expr {[dict get $state $switch] == ($polarity eq "footer")}
+}
+
+# supply power over VDD of a switch cell in one state of its pin, one state a
+# deck. The rail of a switch that is off is held at the other supply, and the
+# power of both sources counts. A switch that is on has its rail joined to
+# its own supply.
+proc char::switch_leakage_deck {cell ports switch virtual polarity state vdd header netlist} {
+    variable leakage_options
+    variable on_switch_options
+    set on [switch_on $polarity $state $switch]
+    set own [expr {$polarity eq "footer" ? 0 : "vdd"}]
+    set nets [dict create VSS 0 VDD vdd $switch [expr {[dict get $state $switch] ? "hi" : "lo"}] \
+        $virtual [expr {$on ? $own : "rail"}]]
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            dict set nets $port ${port}_1
+        }
+    }
+    set lines [deck_head "$cell leakage with $switch at [dict get $state $switch]" $header $netlist \
+        [expr {$on ? $on_switch_options : $leakage_options}]]
+    lappend lines "vhi hi 0 $vdd" "vlo lo 0 0" "vdd vdd 0 $vdd"
+    if {$on} {
+        set power "-i(vdd)"
+    } else {
+        lappend lines "vrail rail 0 [expr {$polarity eq "footer" ? $vdd : 0}]"
+        set power "-(v(vdd)*i(vdd) + v(rail)*i(vrail)) / $vdd"
+    }
+    lappend lines [instance x1 $cell $ports $nets] \
+        "" .control "set num_threads=1" op "let leak = $power" \
+        {echo "char leak = $&leak"} {echo "char done = 1"} .endc .end
+    return [list [join $lines \n]\n {leak done}]
+}
+
+# charge into a switch's pin over one rise and one fall, with the rail held at
+# its own supply as the domain's decoupling holds it
+proc char::switch_deck {cell ports switch virtual vdd header netlist {polarity header}} {
     variable slews
     variable start
     variable options
@@ -372,7 +414,7 @@ proc char::switch_deck {cell ports switch virtual vdd header netlist} {
         [fmt $first] $vdd [fmt [expr {$first + $ramp}]] 0]
 
     set lines [deck_head "$cell charge into $switch" $header $netlist $options]
-    set nets [dict create VSS 0 VDD vdd $switch in $virtual vdd]
+    set nets [dict create VSS 0 VDD vdd $switch in $virtual [expr {$polarity eq "footer" ? 0 : "vdd"}]]
     foreach port $ports {
         if {![dict exists $nets $port]} {
             dict set nets $port ${port}_1
@@ -404,15 +446,17 @@ proc char::value {context results name {sign any}} {
 }
 
 # a leakage current in A, at least the resolution
-proc char::resolved {context text} {
-    variable resolution
+proc char::resolved {context text {bound {}}} {
+    if {$bound eq {}} {
+        set bound $char::resolution
+    }
     if {[catch {spice::number $text} current]} {
         error "$context: the supply current '$text' is not a number"
     }
-    if {$current < -$resolution} {
+    if {$current < -$bound} {
         error [format "%s: the supply current is %.4g A, less than zero" $context $current]
     }
-    return [expr {max($current, $resolution)}]
+    return [expr {max($current, $bound)}]
 }
 
 # a level that must be within settle of a rail

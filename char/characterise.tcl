@@ -26,9 +26,16 @@ proc char::plan {cell views corner dir} {
         switch {
             set switch [dict get $cells $cell switch]
             set virtual [dict get $cells $cell virtual]
-            lassign [leakage_deck $cell $ports [list $switch] [vectors [list $switch]] $vdd $header $netlist $virtual $switch] text names
-            lappend jobs leakage [list [file join $dir $cell leakage] leakage $text char $names "$cell $name leakage"]
-            lassign [switch_deck $cell $ports $switch $virtual $vdd $header $netlist] text names
+            set polarity [polarity $cell]
+            set index 0
+            foreach state [vectors [list $switch]] {
+                incr index
+                lassign [switch_leakage_deck $cell $ports $switch $virtual $polarity $state $vdd $header $netlist] \
+                    text names
+                lappend jobs [list leakage $index] [list [file join $dir $cell leakage$index] leakage $text char \
+                    $names "$cell $name leakage $index"]
+            }
+            lassign [switch_deck $cell $ports $switch $virtual $vdd $header $netlist $polarity] text names
             lappend jobs switch [list [file join $dir $cell switch] switch $text char $names "$cell $name $switch charge"]
         }
         retention {
@@ -62,6 +69,20 @@ proc char::plan {cell views corner dir} {
         }
     }
     return $jobs
+}
+
+# a header's rail is a power rail that its pin turns off when high, and a
+# footer's rail is a ground that its pin turns off when low
+proc char::polarity {cell} {
+    variable cells
+    set polarity header
+    if {[dict exists $cells $cell polarity]} {
+        set polarity [dict get $cells $cell polarity]
+    }
+    if {$polarity ni {header footer}} {
+        error "char: $cell: polarity '$polarity' is neither header nor footer"
+    }
+    return $polarity
 }
 
 # the grid's jobs of one cell, one for each load with every slew in it, in
@@ -108,6 +129,7 @@ proc char::plan_grid {cell views corner dir probes} {
 # a cell's Liberty model from the results of its jobs, a dict by key
 proc char::reduce {cell views corner results windows} {
     variable cells
+    variable on_switch_resolution
     variable slews
     variable loads
     set kind [dict get $cells $cell kind]
@@ -128,6 +150,9 @@ proc char::reduce {cell views corner results windows} {
             set switch [dict get $cells $cell switch]
             dict set model switch $switch
             dict set model virtual [dict get $cells $cell virtual]
+            if {[polarity $cell] eq "footer"} {
+                dict set model polarity footer
+            }
             set inputs [list $switch]
         }
         default {
@@ -137,13 +162,22 @@ proc char::reduce {cell views corner results windows} {
 
     # leakage of each input state in pW, and the supply's power in W for energies
     set states [vectors $inputs]
-    set values [dict get $results leakage]
     set leakage {}
     set power [dict create]
     set index 0
     foreach state $states {
         incr index
-        set current [resolved "$cell $name leakage, state [when $state]" [dict get $values leak$index]]
+        set context "$cell $name leakage, state [when $state]"
+        if {$kind eq "switch"} {
+            set text [dict get $results [list leakage $index] leak]
+            if {[switch_on [polarity $cell] $state $switch]} {
+                set current [resolved $context $text $on_switch_resolution]
+            } else {
+                set current [resolved $context $text]
+            }
+        } else {
+            set current [resolved $context [dict get $results leakage leak$index]]
+        }
         dict set power $state [expr {$current * $vdd}]
         lappend leakage [list [when $state] [expr {$current * $vdd * 1e12}]]
     }

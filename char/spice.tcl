@@ -3,8 +3,11 @@ package require Tcl 8.6
 # ngspice runner and parsers, shared by the characteriser and the study's benches
 
 namespace eval spice {
-    # ngspice's own word for a run it gave up on
-    variable fatal {timestep too small|simulation\(s\) aborted|singular matrix|no convergence|gmin stepping failed|source stepping failed}
+    # ngspice's own word for a run it gave up on. An operating point whose gmin
+    # stepping fails and whose source stepping then completes has converged;
+    # once source stepping fails too, ngspice falls back to a transient that
+    # can settle on a current of the wrong sign.
+    variable fatal {timestep too small|simulation\(s\) aborted|singular matrix|no convergence|source stepping failed}
 
     # the kit's models for each process corner; resistors and capacitors stay
     # typical, as in signoff's own decks, because no corner here sets them

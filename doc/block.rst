@@ -7,10 +7,13 @@ layout. Its gated part is a four-bit shift register with a parity gate and a
 hold gate on VDDV. The first and last stages are ``sg13g2_dfrbpq_1``, and
 the two middle stages are the retention flip-flop ``twg_rdff_1``, whose
 balloon latches take true VDD. Its always-on part is the control on VDD:
-pairs of hv inverters buffer ``sleep`` onto both header switches and
-``save`` and ``restore`` onto the retention flip-flops, the tie cells drive
-the register's reset and a hold input, and two hv inverters return the
-register's outputs. The netlist is
+the sleep driver ``twg_slpdrv_4`` drives ``sleep`` onto both header
+switches, two hv buffers ``twg_hvbuf_2`` drive ``save`` and ``restore`` onto
+the retention flip-flops, the tie cells drive the register's reset and a
+hold input, and two hv inverters return the register's outputs. The footer
+``twg_ftrsw_1`` switches the block's pin ``vssv`` to VSS while ``sleep`` is
+low, through a third hv inverter. The block has no domain on a switched
+ground, so ``vssv`` serves a load outside it. The netlist is
 ``block/twg_demo.v``, and ``make block`` runs ``block/flow.tcl`` in OpenROAD
 and ``block/stream.py`` in KLayout. The flow makes the rows, taps, always-on
 fillers and supply connections with the library's OpenROAD procedures
@@ -45,6 +48,9 @@ of them stops.
    * - ``parity_n``
      - output
      - inverted XOR of the first and last stages
+   * - ``vssv``
+     - inout
+     - switched ground of the footer, a Metal2 pin on the die's lower edge
    * - ``VDD``, ``VSS``
      - supply
      - Metal4 pins at the die edge
@@ -117,6 +123,10 @@ straps at a pitch of 20.16 µm.
      - rails in both domains and Metal4 straps in shared columns, which the
        script joins across the band, with the block's VSS pins at the die
        edge
+   * - vssv
+     - a Metal2 strap from the footer's VSSV pin down to the block's pin
+       below it, drawn by the script; the net is a ground net, which the
+       detailed router does not route
 
 pdngen stops every strap at the last rail of its own net in its domain, so
 the VSS straps of the two grids end on either side of the band. The script
@@ -152,8 +162,9 @@ Placement and filling
 ``place_twg_taps`` places a tap at both ends of every always-on row and
 spreads the others evenly, at most 30.72 µm apart, which keeps every Activ
 within 20 µm of a tie (LU.a, LU.b). The two headers are placed by the script
-in the top always-on row. Global and detailed placement then place the
-remaining cells.
+in the top always-on row, and the footer in the lowest, above the pin of
+``vssv``, which the script places before ``place_pins`` places the others.
+Global and detailed placement then place the remaining cells.
 
 ``check_twg_placement -domain GATED`` judges the placement after detailed
 placement and again after filling. It runs ``check_placement`` with the
@@ -186,9 +197,9 @@ Figures
 -------
 
 The figures below are printed by the flow in a run of ``make block`` on the
-drawn cells (``build/block/flow.log``). The CI run of ``signoff run
-signoff/twgate.toml`` on 2026-12-21 passed the block's check (``routed``),
-with 190 devices matched in LVS and no DRC violation.
+drawn cells (``build/block/flow.log``). The run of ``signoff run
+signoff/twgate.toml`` in ``make test`` on 2026-12-21 passed the block's
+check (``routed``), with 194 devices matched in LVS and no DRC violation.
 
 .. list-table::
    :header-rows: 1
@@ -199,15 +210,15 @@ with 190 devices matched in LVS and no DRC violation.
    * - die
      - 64.80 µm by 45.36 µm
    * - instances
-     - 176, of which 157 are taps and fillers
+     - 170, of which 152 are taps and fillers
    * - logic cells
-     - 12 always-on, 7 gated, of which 2 are ``twg_rdff_1``
+     - 11 always-on, 7 gated, of which 2 are ``twg_rdff_1``
    * - design area and utilisation
-     - 517 µm², 23 %
+     - 557 µm², 25 %
    * - grid via stacks removed
      - 1
    * - wire length
-     - 434 µm, 85 vias
+     - 458 µm, 77 vias
    * - router violations
      - 0
 

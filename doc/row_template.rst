@@ -72,7 +72,7 @@ Pins and tracks
 Signal pins are on Metal1 inside the cell, between the rails. The kit's
 tracks are horizontal on Metal1 (pitch 0.42 µm) and vertical on Metal2 (pitch
 0.48 µm, offset 0). The VDDV pin of a header switch is a horizontal Metal2
-bar over the drains, from 2.54 to 2.84 µm.
+bar over the drains, from 1.85 to 2.15 µm.
 
 Abstracts
 ---------
@@ -109,6 +109,75 @@ thin-oxide NWell tie under VDD (Activ 3.63 to 3.93 µm, 0.24 to 0.72 µm in x).
 Both ties stay 0.30 µm clear of the oxide (TGO.b), and the NWell tie keeps
 NW.e (0.24 µm) at the cell sides. Every Activ must lie within 20 µm of a tie
 of its well (LU.a, LU.b), so taps stand at most 36 µm apart.
+
+Header switches
+---------------
+
+A header has no nMOS, so its pMOS fingers run over the full cell height. The
+unit is one finger of ``sg13_hv_pmos``, 1.98 µm wide with L 0.40 µm.
+``twg_hdrsw_1`` holds 4 units and ``twg_hdrsw_4`` holds 16, so the two keep a
+ratio of 1 to 4. The gates are joined by a poly bar under the Activ, which is
+contacted to the Metal1 SLEEP pin. The sources run up to VDD on Metal1, and
+each drain has a Via1 to the Metal2 VDDV bar.
+
+At its sides a header keeps the template's NWell, pSD and ThickGateOx edges,
+so a neighbour in the row sees the same edges as beside any other always-on
+cell. More than 0.465 µm from either side the three layers come down toward
+VSS as far as a row across the rail allows. That row can be an always-on row,
+flipped, or a row of kit cells, whose substrate ties reach 0.15 µm and whose
+tie implant reaches 0.18 µm past the rail centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Property
+     - Value
+     - Reason
+   * - lowered NWell
+     - from 0.39 µm
+     - NW.f (0.24 µm) to the substrate ties across the rail
+   * - lowered ThickGateOx
+     - from 0.43 µm
+     - TGO.e (0.86 µm) to the oxide of a header flipped about the rail,
+       TGO.b (0.27 µm) to the substrate ties
+   * - lowered pSD
+     - from 0.49 µm
+     - pSD.b (0.31 µm) to the implant of the kit's ties
+   * - sides of the lowered bands
+     - 0.465 µm inside each cell side
+     - NW.d1 (0.62 µm) to the hv nMOS of a neighbour, which start 0.155 µm
+       inside its side
+   * - pMOS Activ
+     - 1.01 to 2.99 µm, at least 1.085 µm inside each cell side
+     - NW.c1 (0.62 µm) inside the lowered NWell, and the template's pMOS
+       band at the top
+   * - SLEEP pin
+     - Metal1, 0.50 to 0.80 µm
+     - over the gate bar, between the VSS rail and the Activ and inside the
+       lowered pSD
+   * - VDDV pin
+     - Metal2, 1.85 to 2.15 µm
+     - over the middle of the drains
+
+Magic grows the oxide only 0.27 µm around hv Activ, less than TGO.c needs at
+the lower end of the gates, so the lowered oxide and pSD are written as mask
+hints together with the template's bands. Magic 8.3.629 keeps only the first
+rectangle of the second mask hint that a cell is given, so ``twg::mask_hints``
+gives every hint twice.
+
+The NWells of two headers flipped about VSS are 0.78 µm apart. Both are on
+VDD, so NW.b (0.62 µm) applies. The kit's deck takes the NWell net from the
+wiring, and in a layout that does not join the VDD rails of the two rows it
+reports NW.b1, NBL.c and NBL.d between them, the last two for the buried
+layer that it generates under a wide NWell. Toward a kit row the header's
+NWell keeps at least 1.985 µm from the kit's VDDV NWell, whose lowest edge is
+1.595 µm past the rail (``sg13g2_dlhq_1``), so NW.b1 (1.8 µm) holds.
+
+The two sides take 2.17 µm of every header, so gate width per area grows with
+the number of units. With the areas of the cell table below,
+``twg_hdrsw_1`` has 7.92 µm of gate in 21.773 µm² (0.364 µm/µm²) and
+``twg_hdrsw_4`` has 31.68 µm in 58.061 µm² (0.546 µm/µm²).
 
 Meeting a gated row
 -------------------
@@ -289,13 +358,26 @@ Cells
      - 5.443
      - ``sg13_lv_nmos`` 0.74/0.13 µm, ``sg13_lv_pmos`` 1.12/0.13 µm
    * - ``twg_hdrsw_1``
-     - 3.84
-     - 14.515
-     - ``sg13_hv_pmos``, 4 fingers of 0.60/0.40 µm (2.40 µm)
+     - 5.76
+     - 21.773
+     - ``sg13_hv_pmos``, 4 fingers of 1.98/0.40 µm (7.92 µm)
    * - ``twg_hdrsw_4``
-     - 13.44
-     - 50.803
-     - ``sg13_hv_pmos``, 16 fingers of 0.60/0.40 µm (9.60 µm)
+     - 15.36
+     - 58.061
+     - ``sg13_hv_pmos``, 16 fingers of 1.98/0.40 µm (31.68 µm)
+   * - ``twg_hvbuf_2``
+     - 3.36
+     - 12.701
+     - hv inverter of one finger into an hv inverter of two, in one strip
+   * - ``twg_slpdrv_4``
+     - 4.80
+     - 18.144
+     - hv inverter of one finger into an hv inverter of four, in one strip
+   * - ``twg_ftrsw_1``
+     - 2.40
+     - 9.072
+     - two ``sg13_hv_nmos`` 0.36/0.45 µm in series (one device of two
+       fingers), the shared diffusion labelled MID
    * - ``twg_tiehi``
      - 1.44
      - 5.443
@@ -316,10 +398,6 @@ Cells
      - 15.84
      - 119.750
      - 28 lv devices of the flip-flop, 16 hv devices of the balloon latch
-
-The header's unit is one pMOS finger of the full pMOS height, 0.60 µm wide,
-and ``twg_hdrsw_1`` holds four of them. Its gates are joined by a poly bar
-below the Activ, where the template's nMOS band is free.
 
 The areas are those that ``signoff run signoff/twgate.toml`` reports
 (``CELL.area_um2``). The hv inverter has the kit inverter's footprint, with

@@ -8,6 +8,9 @@ namespace eval twg::study {
     variable oxide_gap 1.4
     variable well_gap 2.0
     variable track_pitch 0.5
+
+    # widest finger, in base widths
+    variable finger_limit 4
 }
 
 proc twg::study::polarity {type} {
@@ -16,6 +19,16 @@ proc twg::study::polarity {type} {
 
 proc twg::study::oxide {type} {
     return [expr {[string match *_hv_* $type] ? "hv" : "lv"}]
+}
+
+# finger sizes of a device, in base widths: whole fingers first, then the rest
+proc twg::study::fingers {multiple} {
+    variable finger_limit
+    set sizes [lrepeat [expr {$multiple / $finger_limit}] $finger_limit]
+    if {$multiple % $finger_limit} {
+        lappend sizes [expr {$multiple % $finger_limit}]
+    }
+    return $sizes
 }
 
 # a tie of 0.6 um square at x; returns its terminal
@@ -27,7 +40,8 @@ proc twg::study::tie {kind x net} {
     return [list $net $centre 0.3]
 }
 
-# devices is a list of {type drain gate source}; ports are labelled on their tracks
+# devices is a list of {type drain gate source ?multiple?}, where multiple is
+# the width in base widths (default 1); ports are labelled on their tracks
 proc twg::study::cell {name ports devices} {
     variable widths
     variable lengths
@@ -37,8 +51,8 @@ proc twg::study::cell {name ports devices} {
     variable track_pitch
 
     twg::require_kit $twg::kit
-    if {![regexp {^nand3_[a-z]+_(lv|hv)$} $name]} {
-        error "twgate: study cell name '$name' does not follow nand3_<technique>_<lv|hv>"
+    if {![regexp {^nand3_[a-z]+([1-9][0-9]*x)?_(lv|hv)$} $name]} {
+        error "twgate: study cell name '$name' does not follow nand3_<technique>\[<multiple>x\]_<lv|hv>"
     }
     foreach dir {mag gds} {
         if {![info exists ::twg::out($dir)]} {
@@ -47,14 +61,25 @@ proc twg::study::cell {name ports devices} {
     }
     set order {}
     foreach device $devices {
-        if {[llength $device] != 4} {
-            error "twgate: device '$device' is not {type drain gate source}"
+        if {[llength $device] ni {4 5}} {
+            error "twgate: device '$device' is not {type drain gate source ?multiple?}"
         }
-        set type [lindex $device 0]
+        lassign $device type drain gate source multiple
         if {![dict exists $widths $type]} {
             error "twgate: unknown device '$type', expected one of [dict keys $widths]"
         }
-        lappend order [list [polarity $type] [expr {[oxide $type] eq "lv" ? 0 : 1}] $device]
+        if {[llength $device] == 4} {
+            set multiple 1
+        } elseif {![regexp {^[1-9][0-9]*$} $multiple]} {
+            error "twgate: device '$device' has multiple '$multiple', not a whole number of base widths from 1"
+        }
+
+        # every finger is a device of its own in the row
+        foreach size [fingers $multiple] {
+            set width [format %.6g [expr {[dict get $widths $type] * $size}]]
+            lappend order [list [polarity $type] [expr {[oxide $type] eq "lv" ? 0 : 1}] \
+                [list $type $drain $gate $source $width]]
+        }
     }
     if {![llength [lsearch -all -index 0 $order p]] || ![llength [lsearch -all -index 0 $order n]]} {
         error "twgate: a study cell needs nMOS and pMOS devices"
@@ -66,9 +91,10 @@ proc twg::study::cell {name ports devices} {
         }
     }
 
-    # nMOS with lv first, then pMOS with hv first, so each oxide is one group
-    set nmos [lmap entry [lsort -integer -index 1 [lsearch -all -inline -index 0 $order n]] {lindex $entry 2}]
-    set pmos [lmap entry [lsort -integer -decreasing -index 1 [lsearch -all -inline -index 0 $order p]] {lindex $entry 2}]
+    # hv nMOS, lv nMOS, lv pMOS, hv pMOS: each oxide stays one group and the
+    # sleep devices sit at the ends, off the tracks that join the logic
+    set nmos [lmap entry [lsort -integer -decreasing -index 1 [lsearch -all -inline -index 0 $order n]] {lindex $entry 2}]
+    set pmos [lmap entry [lsort -integer -index 1 [lsearch -all -inline -index 0 $order p]] {lindex $entry 2}]
 
     random seed $twg::seed
     set draft "${name}_draft"
@@ -83,8 +109,7 @@ proc twg::study::cell {name ports devices} {
     set previous tie
     set pstart ""
     foreach device [concat $nmos $pmos] {
-        lassign $device type drain gate source
-        set width [dict get $widths $type]
+        lassign $device type drain gate source width
         set length [dict get $lengths $type]
         set kind "[polarity $type][oxide $type]"
         if {[polarity $type] eq "p" && [string index $previous 0] ne "p"} {

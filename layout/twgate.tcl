@@ -46,6 +46,7 @@ namespace eval twg {
     variable cell ""
     variable width 0
     variable pins {}
+    variable nodes {}
     variable count 0
     variable wells {}
     variable oxide {}
@@ -150,6 +151,15 @@ proc twg::device {type x y args} {
     return $name
 }
 
+# a label on an inner node, kept for extraction and benches but not a port
+proc twg::node_label {name layer x1 y1 x2 y2} {
+    variable nodes
+    rect $layer $x1 $y1 $x2 $y2
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    lappend nodes $name
+}
+
 proc twg::pin {name layer x1 y1 x2 y2 {direction input} {use signal}} {
     variable pins
     rect $layer $x1 $y1 $x2 $y2
@@ -179,8 +189,20 @@ proc twg::hints {width} {
     variable tgo_top
     variable psd_bottom
     variable psd_top
-    property MASKHINTS_THKOX "0 $tgo_bottom $width $tgo_top"
-    property MASKHINTS_PSD "0 $psd_bottom $width $psd_top"
+    variable oxide
+    variable implant
+    mask_hints THKOX [concat 0 $tgo_bottom $width $tgo_top $oxide] \
+        PSD [concat 0 $psd_bottom $width $psd_top $implant]
+}
+
+# Magic 8.3.629 keeps only the first rectangle of the second mask hint that a
+# cell is given, so every hint is given twice
+proc twg::mask_hints {args} {
+    foreach pass {1 2} {
+        foreach {layer rectangles} $args {
+            property MASKHINTS_$layer $rectangles
+        }
+    }
 }
 
 # draw one always-on cell from body and write its mag, gds and lef
@@ -349,6 +371,7 @@ proc twg::start {name} {
     random seed $seed
     set cell $name
     set pins {}
+    set ::twg::nodes {}
     set count 0
     load "${name}_draft" -silent
 }
@@ -369,6 +392,8 @@ proc twg::cell {name width body {kind core}} {
     }
     sites $width
     start $name
+    set ::twg::oxide {}
+    set ::twg::implant {}
     template $width
     uplevel 1 $body
 
@@ -396,9 +421,13 @@ proc twg::cell {name width body {kind core}} {
 
 proc twg::number_ports {supplies} {
     variable pins
+    variable nodes
     lappend pins {*}$supplies
     select top cell
     port makeall
+    foreach node $nodes {
+        port $node remove
+    }
     set index 0
     foreach entry $pins {
         lassign $entry pin direction use
@@ -429,37 +458,130 @@ proc twg::hv_pair {} {
     rect metal1 0.175 [expr {$pgate_bottom + 0.1}] 0.435 $row_height
 }
 
-# hv pMOS header of nf fingers, 0.60 um each: gates joined by a poly bar below
-# the Activ, sources up to VDD, drains on a Metal2 bar that is the VDDV pin
-proc twg::header {nf x} {
+# two hv inverters in one strip of fingers + 1 gates, starting at x. The input
+# gate drains into the first column and shares its source column with the
+# output stage. The first column's wire crosses the input gate above its
+# contact to the poly bar that joins the output gates, and the output drains
+# are joined below that bar.
+proc twg::hv_buffer {fingers x} {
+    variable ngate_bottom
+    variable ngate_top
     variable pgate_bottom
     variable pgate_top
     variable row_height
-    set width [expr {$pgate_top - $pgate_bottom}]
-    set pitch 0.78
-    device sg13_hv_pmos $x $pgate_bottom w $width l 0.40 nf $nf
-
-    set first [expr {$x + 0.34}]
-    set last [expr {$x + 0.34 + ($nf - 1) * $pitch + 0.40}]
-    rect poly $first 1.79 $last 2.09
-    for {set finger 0} {$finger < $nf} {incr finger} {
-        set left [expr {$x + 0.34 + $finger * $pitch}]
-        rect poly $left 2.09 [expr {$left + 0.40}] [expr {$pgate_bottom - 0.18}]
-        contact pc [expr {$left + 0.20}] 1.94
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "twgate: an hv buffer needs a whole number of output fingers, not '$fingers'"
     }
-    pin SLEEP metal1 [expr {$first + 0.04}] 1.79 [expr {$last - 0.04}] 2.09 input
+    numbers "buffer position" $x
+    set npitch 0.83
+    set ppitch 0.78
+    set columns [expr {$fingers + 1}]
+    device sg13_hv_nmos $x $ngate_bottom w [expr {$ngate_top - $ngate_bottom}] l 0.45 nf $columns
+    device sg13_hv_pmos $x $pgate_bottom w [expr {$pgate_top - $pgate_bottom}] l 0.40 nf $columns
 
-    set middle [expr {($pgate_bottom + $pgate_top) / 2.0}]
-    for {set column 0} {$column <= $nf} {incr column} {
+    # input stage
+    rect poly [expr {$x + 0.34}] [expr {$ngate_top + 0.18}] [expr {$x + 0.74}] [expr {$pgate_bottom - 0.18}]
+    rect poly [expr {$x + 0.41}] 1.33 [expr {$x + 0.71}] 1.63
+    contact pc [expr {$x + 0.56}] 1.48
+    pin A metal1 [expr {$x + 0.48}] 1.30 [expr {$x + 1.00}] 1.66 input
+    rect metal1 [expr {$x + 0.02}] [expr {$ngate_bottom + 0.07}] [expr {$x + 0.28}] [expr {$pgate_top - 0.07}]
+
+    # output gates
+    set last [expr {$x + 0.34 + $fingers * $npitch + 0.45}]
+    rect poly [expr {$x + 1.10}] 1.90 $last 2.25
+    for {set finger 1} {$finger <= $fingers} {incr finger} {
+        set left [expr {$x + 0.34 + $finger * $npitch}]
+        rect poly $left [expr {$ngate_top + 0.18}] [expr {$left + 0.45}] 2.25
+    }
+    rect poly [expr {$x + 1.10}] 1.90 [expr {$x + 1.40}] 2.20
+    contact pc [expr {$x + 1.25}] 2.05
+    rect metal1 [expr {$x + 0.02}] 1.92 [expr {$x + 1.38}] 2.18
+
+    # sources on odd columns, drains on even ones
+    set drains {}
+    for {set column 1} {$column <= $columns} {incr column} {
+        set nx [expr {$x + 0.15 + $column * $npitch}]
+        set px [expr {$x + 0.15 + $column * $ppitch}]
+        if {$column % 2} {
+            rect metal1 [expr {$nx - 0.13}] 0 [expr {$nx + 0.13}] [expr {$ngate_bottom + 0.25}]
+            rect metal1 [expr {$px - 0.13}] [expr {$pgate_bottom + 0.1}] [expr {$px + 0.13}] $row_height
+        } else {
+            rect metal1 [expr {$nx - 0.13}] [expr {$ngate_bottom + 0.07}] [expr {$nx + 0.13}] 1.76
+            rect metal1 [expr {$px - 0.13}] 1.50 [expr {$px + 0.13}] [expr {$pgate_top - 0.07}]
+            lappend drains $nx $px
+        }
+    }
+    set right [expr {[lindex $drains end-1] + 0.13}]
+    set left [expr {[lindex $drains 1] - 0.13}]
+    rect metal1 $left 1.50 $right 1.76
+    pin X metal1 $left 1.50 [expr {$left + 0.26}] [expr {$pgate_top - 0.07}] output
+}
+
+# hv pMOS header of full-height fingers, centred in a cell of the given width:
+# gates joined by a poly bar under the Activ, sources up to VDD, drains on a
+# Metal2 bar that is the VDDV pin. Away from the cell sides the NWell, pSD and
+# oxide come down toward the VSS rail as far as a row across it allows.
+proc twg::header {units width} {
+    variable pgate_top
+    variable row_height
+    variable nwell_bottom
+    variable tgo_top
+    variable psd_top
+    variable tie_half
+    variable tie_space
+    variable oxide_side
+    if {![string is integer -strict $units] || $units < 1} {
+        error "twgate: header units '$units' is not a whole number of at least 1"
+    }
+    numbers "header width" $width
+
+    # lowest edges: NW.f and TGO.b to the substrate ties across the rail, half
+    # of TGO.e to the oxide of a header flipped about it, pSD.b to the kit's
+    # tie implant (0.18 um past the rail) and NW.c1 inside the well
+    set well [expr {$tie_half + $tie_space}]
+    set oxide [expr {max($tie_half + 0.27, $oxide_side / 2.0)}]
+    set implant [expr {0.18 + 0.31}]
+    set bottom [expr {$well + 0.62}]
+
+    # the lowered bands keep NW.d1 to the hv nMOS of a neighbour, which start
+    # 0.155 um inside its side, and the Activ keeps NW.c1 inside them
+    set side [expr {0.62 - 0.155}]
+    set pitch 0.78
+    set length [expr {$units * $pitch + 0.30}]
+    set x [snap [expr {($width - $length) / 2.0}]]
+    set least [expr {2 * ($side + 0.62) + $length}]
+    if {$x < $side + 0.62 - 1e-6 || $width - $x - $length < $side + 0.62 - 1e-6} {
+        error "twgate: $units header units need a cell of [format %.3f $least] um, not $width um"
+    }
+
+    device sg13_hv_pmos $x $bottom w [expr {$pgate_top - $bottom}] l 0.40 nf $units
+    rect nwell $side $well [expr {$width - $side}] $nwell_bottom
+    lappend ::twg::oxide [snap $side] [snap $oxide] [snap [expr {$width - $side}]] $tgo_top
+    implant [snap $side] [snap $implant] [snap [expr {$width - $side}]] $psd_top
+
+    # gate bar between the rail and the Activ, inside the lowered pSD
+    set bar 0.65
+    set first [expr {$x + 0.34}]
+    set last [expr {$x + 0.34 + ($units - 1) * $pitch + 0.40}]
+    rect poly $first [expr {$bar - 0.15}] $last [expr {$bar + 0.15}]
+    for {set finger 0} {$finger < $units} {incr finger} {
+        set left [expr {$x + 0.34 + $finger * $pitch}]
+        rect poly $left [expr {$bar + 0.15}] [expr {$left + 0.40}] [expr {$bottom - 0.18}]
+        contact pc [expr {$left + 0.20}] $bar
+    }
+    pin SLEEP metal1 [expr {$first + 0.04}] [expr {$bar - 0.15}] [expr {$last - 0.04}] [expr {$bar + 0.15}] input
+
+    set middle [expr {($bottom + $pgate_top) / 2.0}]
+    for {set column 0} {$column <= $units} {incr column} {
         set cx [expr {$x + 0.15 + $column * $pitch}]
         if {$column % 2 == 0} {
-            rect metal1 [expr {$cx - 0.13}] [expr {$pgate_bottom + 0.1}] [expr {$cx + 0.13}] $row_height
+            rect metal1 [expr {$cx - 0.13}] [expr {$bottom + 0.1}] [expr {$cx + 0.13}] $row_height
         } else {
             via1 $cx $middle
         }
     }
     set left [expr {$x + 0.15 + $pitch - 0.15}]
-    set right [expr {$x + 0.15 + ($nf - 1) * $pitch + 0.15}]
+    set right [expr {$x + 0.15 + ($units - 1) * $pitch + 0.15}]
     pin VDDV metal2 $left [expr {$middle - 0.15}] $right [expr {$middle + 0.15}] inout power
 }
 
@@ -759,12 +881,14 @@ proc twg::gated_cell {name width wells track body} {
     flatten $name
     load $name -silent
     property FIXED_BBOX "0 0 $width $gated_height"
+    set hints {}
     if {[llength $oxide]} {
-        property MASKHINTS_THKOX $oxide
+        lappend hints THKOX $oxide
     }
     if {[llength $implant]} {
-        property MASKHINTS_PSD $implant
+        lappend hints PSD $implant
     }
+    mask_hints {*}$hints
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry Y

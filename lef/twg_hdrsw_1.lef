@@ -5,16 +5,16 @@ MACRO twg_hdrsw_1
   CLASS CORE ;
   FOREIGN twg_hdrsw_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.840 BY 3.780 ;
+  SIZE 5.760 BY 3.780 ;
   SYMMETRY X Y ;
   SITE twg_aon ;
   PIN SLEEP
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.960000 LAYER Metal1 ;
+    ANTENNAGATEAREA 3.168000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 1.790 3.250 2.090 ;
+        RECT 1.550 0.500 4.210 0.800 ;
     END
   END SLEEP
   PIN VDDV
@@ -22,10 +22,10 @@ MACRO twg_hdrsw_1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 1.010 2.460 1.270 2.920 ;
-        RECT 2.570 2.460 2.830 2.920 ;
+        RECT 1.970 1.080 2.230 2.920 ;
+        RECT 3.530 1.080 3.790 2.920 ;
       LAYER Metal2 ;
-        RECT 0.990 2.540 2.850 2.840 ;
+        RECT 1.950 1.850 3.810 2.150 ;
     END
   END VDDV
   PIN VDD
@@ -34,10 +34,10 @@ MACRO twg_hdrsw_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 3.840 4.000 ;
-        RECT 0.230 2.460 0.490 3.560 ;
-        RECT 1.790 2.460 2.050 3.560 ;
-        RECT 3.350 2.460 3.610 3.560 ;
+        RECT 0.000 3.560 5.760 4.000 ;
+        RECT 1.190 1.080 1.450 3.560 ;
+        RECT 2.750 1.080 3.010 3.560 ;
+        RECT 4.310 1.080 4.570 3.560 ;
     END
   END VDD
   PIN VSS
@@ -46,7 +46,7 @@ MACRO twg_hdrsw_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.840 0.220 ;
+        RECT 0.000 -0.220 5.760 0.220 ;
     END
   END VSS
 END twg_hdrsw_1

@@ -12,6 +12,11 @@ namespace eval table {
     }
     variable corners {tt ss ff}
 
+    # equal on-resistance: the lv sleep transistor against the hv one at each
+    # multiple of the base width
+    variable reference sleep_lv
+    variable multiples {1 sleep_hv 2 sleep2x_hv 4 sleep4x_hv 8 sleep8x_hv 16 sleep16x_hv}
+
     # Table 2 of the survey: PD in nW, delay in ps, PDP in aJ
     variable survey {
         base {Conventional 54.06 144.01 7.79}
@@ -89,6 +94,133 @@ proc table::area {report values cell} {
     return [figure $report $values $row $where]
 }
 
+# leakage sum and delay at tt and ss, and area, of each cell
+proc table::gather {report values cells} {
+    set figures [dict create]
+    foreach cell $cells {
+        foreach name {leak_sum delay} {
+            foreach corner {tt ss} {
+                dict set figures $cell $name $corner [figure $report $values ${cell}_$name $corner]
+            }
+        }
+        dict set figures $cell area [area $report $values $cell]
+    }
+    return $figures
+}
+
+proc table::measure {figures cell name {corner {}}} {
+    set what "$name of nand3_$cell"
+    if {$corner ne {}} {
+        append what " at $corner"
+    }
+    if {![dict exists $figures $cell $name {*}$corner]} {
+        error "nand3_table: no $what"
+    }
+    return [spice::positive nand3_table $what [dict get $figures $cell $name {*}$corner]]
+}
+
+# the narrowest hv sleep transistor whose ss delay is no worse than the lv
+# one's, and the style chosen at that width: the lower leakage sum at tt,
+# then the smaller area, and the one in front must leak no more at ss
+proc table::select {figures} {
+    variable reference
+    variable multiples
+
+    foreach cell [list $reference {*}[dict values $multiples]] {
+        foreach name {leak_sum delay} {
+            foreach corner {tt ss} {
+                measure $figures $cell $name $corner
+            }
+        }
+        measure $figures $cell area
+    }
+
+    set limit [measure $figures $reference delay ss]
+    set width {}
+    foreach multiple [lsort -integer [dict keys $multiples]] {
+        if {[measure $figures [dict get $multiples $multiple] delay ss] <= $limit} {
+            set width $multiple
+            break
+        }
+    }
+    set result [dict create width $width cell {} front {} by {} style {}]
+    if {$width eq {}} {
+        return $result
+    }
+    set cell [dict get $multiples $width]
+    dict set result cell $cell
+
+    set styles [dict create lv $reference hv $cell]
+    dict for {style name} $styles {
+        set tt($style) [measure $figures $name leak_sum tt]
+        set ss($style) [measure $figures $name leak_sum ss]
+        set area($style) [measure $figures $name area]
+    }
+    if {$tt(hv) != $tt(lv)} {
+        set front [expr {$tt(hv) < $tt(lv) ? "hv" : "lv"}]
+        dict set result by leakage
+    } elseif {$area(hv) != $area(lv)} {
+        set front [expr {$area(hv) < $area(lv) ? "hv" : "lv"}]
+        dict set result by area
+    } else {
+        return [dict set result by tie]
+    }
+    dict set result front $front
+    set behind [expr {$front eq "hv" ? "lv" : "hv"}]
+    if {$ss($front) <= $ss($behind)} {
+        dict set result style $front
+    }
+    return $result
+}
+
+proc table::times {multiple} {
+    expr {$multiple == 1 ? "the base width" : "$multiple times the base width"}
+}
+
+# the selection in words, from the result of select, with four digits so
+# that close figures read apart
+proc table::selection {figures result} {
+    variable reference
+    variable multiples
+    set limit [format %.4g [measure $figures $reference delay ss]]
+    set widest [lindex [lsort -integer [dict keys $multiples]] end]
+    dict with result {}
+    if {$width eq {}} {
+        return "No hv sleep transistor up to [times $widest] has an ss delay\
+            no worse than that of nand3_$reference ($limit ps), so no width is\
+            selected and neither style is chosen."
+    }
+    foreach {key cell_name} [list hv $cell lv $reference] {
+        foreach {name figure} {tt {leak_sum tt} ss {leak_sum ss} delay {delay ss} area area} {
+            set shown($key,$name) [format %.4g [measure $figures $cell_name {*}$figure]]
+        }
+    }
+    set text "The narrowest hv sleep transistor whose ss delay is no worse than\
+        that of nand3_$reference ($limit ps) is nand3_$cell, at [times $width]\
+        ($shown(hv,delay) ps). At that width the hv style leaks $shown(hv,tt) pW\
+        at tt and $shown(hv,ss) pW at ss in $shown(hv,area) um2, against\
+        $shown(lv,tt) pW and $shown(lv,ss) pW in $shown(lv,area) um2 for the lv\
+        style."
+    if {$by eq "tie"} {
+        append text " Both styles leak the same at tt and take the same area,\
+            so neither is chosen."
+    } elseif {$style eq {} && $by eq "leakage"} {
+        append text " The $front style leaks less at tt but more at ss, so\
+            neither is chosen."
+    } elseif {$style eq {}} {
+        append text " Both styles leak the same at tt, and the $front style\
+            takes less area but leaks more at ss, so neither is chosen."
+    } elseif {$by eq "leakage"} {
+        append text " The $style style leaks less at tt and no more at ss, so the\
+            $style sleep transistor is chosen."
+    } else {
+        append text " Both styles leak the same at tt, and the $style style\
+            takes less area and leaks no more at ss, so the $style sleep\
+            transistor is chosen."
+    }
+    return $text
+}
+
 # three significant digits without an exponent where that reads well
 proc table::show {value} {
     set magnitude [expr {abs($value)}]
@@ -120,6 +252,8 @@ proc table::write {report_path output} {
     variable cells
     variable corners
     variable survey
+    variable reference
+    variable multiples
 
     set report [report $report_path]
     set values [values [file join [file dirname $report_path] spec values.csv]]
@@ -163,6 +297,20 @@ proc table::write {report_path output} {
     set penalty [list_table "Delay penalty and area" {40 30 30} \
         {Cell {Delay at ss / base lv at ss} {Area (um2)}} $rows]
 
+    # equal on-resistance
+    set figures [gather $report $values [list $reference {*}[dict values $multiples]]]
+    set result [select $figures]
+    set wider [lrange [lsort -integer [dict keys $multiples]] 1 end]
+    set rows {}
+    foreach {multiple cell} [list 1 $reference {*}$multiples] {
+        lappend rows [list nand3_$cell $multiple \
+            {*}[lmap key {{leak_sum tt} {leak_sum ss} {delay tt} {delay ss} area} {
+                show [measure $figures $cell {*}$key]
+            }]]
+    }
+    set resistance [list_table "Equal on-resistance" {24 12 12 12 12 12 16} \
+        {Cell {Sleep width (x base)} {PD sum tt (pW)} {PD sum ss (pW)} {Delay tt (ps)} {Delay ss (ps)} {Area (um2)}} $rows]
+
     set rows {}
     foreach {style entry} $survey {
         lassign $entry method pd delay pdp
@@ -201,6 +349,16 @@ proc table::write {report_path output} {
     lappend text $heading [string repeat - [string length $heading]] "" \
         "The delay ratio compares each cell at ss with nand3_base_lv at ss. The\
         area is the drawn bounding box." "" $penalty ""
+    set heading "Equal on-resistance"
+    lappend text $heading [string repeat - [string length $heading]] "" \
+        "The hv sleep transistor is repeated with its header and footer at\
+        [join [lrange $wider 0 end-1] {, }] and [lindex $wider end] times the base\
+        width, drawn as parallel fingers of at most four times the base width.\
+        The narrowest hv width whose ss delay is no worse than that of\
+        nand3_$reference is compared with nand3_$reference. The style with the\
+        lower PD sum at tt is chosen, provided that it leaks no more at ss, and\
+        the smaller area breaks a tie. Figures are compared as the report gives\
+        them." "" $resistance "" [selection $figures $result] ""
     set heading "Survey context"
     lappend text $heading [string repeat - [string length $heading]] "" \
         "The survey \"A survey of leakage reduction techniques in CMOS digital\
@@ -222,6 +380,10 @@ proc table::write {report_path output} {
     file rename -force $temporary $output
 }
 
+# sourced by the tests, run by make nand3-table
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 set report_path [file join $root build signoff nand3 report.json]
 set output [file join $root doc study nand3.rst]
 if {[llength $argv] > 2} {

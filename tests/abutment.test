@@ -123,6 +123,13 @@ test abutment-2.3 "the same pair abutted passes" -setup {
 } -result {0 {abutment_case: 4 cells, 0 violations
 abutment: 0 violations, * s}} -match glob
 
+test abutment-2.4 "each header flipped under a kit row that shares its VSS rail passes" -setup {
+    built {twg_tap twg_hdrsw_1 twg_hdrsw_4}
+} -body {
+    abutment header_kit {twg_tap twg_hdrsw_1 twg_hdrsw_4} case [case abutment_header_kit.txt]
+} -result {0 {abutment_case: 47 cells, 0 violations
+abutment: 0 violations, * s}} -match glob
+
 # a marker 3.04 um from the tap and 0.8 um from the inverter
 test abutment-3.1 "one marker fails and names the nearer cell first, listed second" -setup {
     built {twg_tap twg_hvinv_1}

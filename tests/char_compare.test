@@ -58,9 +58,12 @@ proc ac_capacitance {cell vdd} {
 # off-state leakage of the schematic's devices on their own, VDDV at 0 V
 proc device_leakage {cell fingers vdd} {
     set dir [workspace off_$cell [spice::header $::kit tt $vdd 25]]
+    if {![regexp {sg13_hv_pmos m=\d+ (w=\S+ l=\S+)} [spice::slurp [file join $::root cdl $cell.cdl]] -> size]} {
+        error "no sg13_hv_pmos in the schematic of $cell"
+    }
     set deck [join [list "$cell devices off, drains at 0 V" ".include header.spice" \
         ".options $char::leakage_options" "vdd vdd 0 $vdd" \
-        "xm 0 vdd vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 m=$fingers" \
+        "xm 0 vdd vdd vdd sg13_hv_pmos $size ng=1 m=$fingers" \
         .control "set num_threads=1" op "let off = -i(vdd)" {echo "compare off = $&off"} .endc .end] \n]\n
     set values [spice::run $dir off $deck compare off "$cell tt device leakage"]
     return [expr {[dict get $values off] * $vdd * 1e12}]

@@ -157,8 +157,45 @@ test lef-1.2 "the header's SLEEP is on Metal1 and its VDDV bar does not abut" -b
     set dir [workspace lef-header]
     set status [build $dir ihp-sg13g2 twg_hdrsw_1]
     set text [read_file [file join $dir out lef twg_hdrsw_1.lef]]
-    list $status [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [lef_summary $text]
-} -result {0 0 {SLEEP {{ANTENNAGATEAREA 0.960000 LAYER Metal1 ;} {LAYER Metal1 ;}} VDDV {{LAYER Metal1 ;} {LAYER Metal2 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}}}
+    list $status [regexp {SIZE 5\.760 BY 3\.780 ;} $text] [regexp {NOWIREEXTENSIONATPIN|GatPoly} $text] [lef_summary $text]
+} -result {0 1 0 {SLEEP {{ANTENNAGATEAREA 3.168000 LAYER Metal1 ;} {LAYER Metal1 ;}} VDDV {{LAYER Metal1 ;} {LAYER Metal2 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}}}
+
+# lowest NWell, ThickGateOx and pSD edge at x 0.2 um and at the middle of the cell
+test layout-1.1 "the header's NWell, oxide and pSD come down only away from its sides" -setup {
+    if {[auto_execok klayout] eq ""} {
+        error "klayout is not on PATH"
+    }
+} -body {
+    set dir [workspace header-edges]
+    set status [build $dir ihp-sg13g2 twg_hdrsw_1]
+    set script [file join $dir edges.py]
+    set file [open $script w]
+    puts $file {import pya
+layout = pya.Layout()
+layout.read(gds)
+cell = layout.cell("twg_hdrsw_1")
+edges = []
+for number in (31, 44, 14):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(number, 0))).merged()
+    for x in (0.2, 2.88):
+        probe = pya.Region(pya.DBox(x, -1.0, x + 0.01, 5.0).to_itype(layout.dbu)) & region
+        edges.append("%.3f" % (probe.bbox().bottom * layout.dbu))
+print(" ".join(edges))}
+    close $file
+    list $status [exec klayout -b -r $script -rd gds=[file join $dir out gds twg_hdrsw_1.gds] 2>@1]
+} -result {0 {1.770 0.390 0.450 0.430 1.950 0.490}}
+
+test lef-1.3 "the hv buffer and the sleep driver: as wide as their strips allow, pins on Metal1" -body {
+    set found {}
+    foreach {cell size} {twg_hvbuf_2 3.360 twg_slpdrv_4 4.800} {
+        set dir [workspace lef-$cell]
+        set status [build $dir ihp-sg13g2 $cell]
+        set text [read_file [file join $dir out lef $cell.lef]]
+        lappend found $cell $status [regexp "SIZE $size BY 3\\.780 ;\\s+SYMMETRY X Y ;\\s+SITE twg_aon ;" $text] \
+            [lef_summary $text]
+    }
+    set found
+} -result {twg_hvbuf_2 0 1 {A {{ANTENNAGATEAREA 0.402000 LAYER Metal1 ;} {LAYER Metal1 ;}} X {{ANTENNADIFFAREA 0.364800 LAYER Metal1 ;} {LAYER Metal1 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}} twg_slpdrv_4 0 1 {A {{ANTENNAGATEAREA 0.402000 LAYER Metal1 ;} {LAYER Metal1 ;}} X {{ANTENNADIFFAREA 0.729600 LAYER Metal1 ;} {LAYER Metal1 ;}} VDD {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}} VSS {{SHAPE ABUTMENT ;} {LAYER Metal1 ;}}}}
 
 # draft cells through the driver
 test draft-1.1 "a good draft cell is written" -body {
@@ -171,10 +208,51 @@ test draft-1.2 "a width off the site grid writes nothing" -body {
     list [build_draft $dir $nmos 1.00] [errors $dir] [written $dir]
 } -match glob -result {1 {*width 1.00 um is not a whole number*} {}}
 
+test draft-1.4 "an hv buffer of one output finger is drawn" -body {
+    set dir [workspace draft-buffer-one]
+    list [build_draft $dir {twg::hv_buffer 1 0.205} 2.40] [errors $dir] [written $dir]
+} -result {0 {} {gds/twg_draft.gds lef/twg_draft.lef mag/twg_draft.mag}}
+
+test draft-1.5 "an hv buffer of no output finger writes nothing" -body {
+    set dir [workspace draft-buffer-none]
+    list [build_draft $dir {twg::hv_buffer 0 0.205} 2.40] [errors $dir] [written $dir]
+} -match glob -result {1 {*needs a whole number of output fingers, not '0'} {}}
+
+test draft-1.6 "an hv buffer of 1.5 output fingers writes nothing" -body {
+    set dir [workspace draft-buffer-half]
+    list [build_draft $dir {twg::hv_buffer 1.5 0.205} 2.40] [errors $dir] [written $dir]
+} -match glob -result {1 {*needs a whole number of output fingers, not '1.5'} {}}
+
+test draft-1.7 "an hv buffer at a position that is no number writes nothing" -body {
+    set dir [workspace draft-buffer-position]
+    list [build_draft $dir {twg::hv_buffer 2 0.2x} 3.36] [errors $dir] [written $dir]
+} -match glob -result {1 {*buffer position '0.2x' is not a number} {}}
+
 test draft-1.3 "an unknown device writes nothing" -body {
     set dir [workspace draft-device]
     list [build_draft $dir [string map {sg13_hv_nmos sg13_xx_nmos} $nmos]] [errors $dir] [written $dir]
 } -match glob -result {1 {*unknown device 'sg13_xx_nmos'*} {}}
+
+# four header units need 3.42 um of Activ and 1.085 um beside it on either side
+test draft-2.1 "four header units at their least width are written" -body {
+    set dir [workspace header-least]
+    list [build_draft $dir {twg::header 4 5.59} 5.76] [errors $dir] [written $dir]
+} -result {0 {} {gds/twg_draft.gds lef/twg_draft.lef mag/twg_draft.mag}}
+
+test draft-2.2 "four header units in 0.005 um less write nothing" -body {
+    set dir [workspace header-narrow]
+    list [build_draft $dir {twg::header 4 5.585} 5.76] [errors $dir] [written $dir]
+} -match glob -result {1 {*4 header units need a cell of 5.590 um, not 5.585 um} {}}
+
+test draft-2.3 "a header of no units writes nothing" -body {
+    set dir [workspace header-none]
+    list [build_draft $dir {twg::header 0 5.76} 5.76] [errors $dir] [written $dir]
+} -match glob -result {1 {*header units '0' is not a whole number of at least 1} {}}
+
+test draft-2.4 "a header width that is no number writes nothing" -body {
+    set dir [workspace header-width]
+    list [build_draft $dir {twg::header 4 5.76um} 5.76] [errors $dir] [written $dir]
+} -match glob -result {1 {*header width '5.76um' is not a number} {}}
 
 # the gated double-height flip-flop through the real build script
 test gated-1.1 "the flip-flop writes its views, double height on CoreSite with VDD on a Metal2 track" -body {

@@ -130,4 +130,12 @@ test options-1.7 "a count that is not whole fails" -body {
     spice::options tool $defaults {-out a.lib -jobs 1.5}
 } -returnCodes error -result "tool: -jobs '1.5' is not a positive whole number of workers"
 
+test errors-2.1 "gmin stepping that fails before source stepping completes is no error" -body {
+    spice::errors "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\nnand3 leak_v0_a = 7.75E-15"
+} -result {}
+
+test errors-2.2 "source stepping that fails is an error, as is the transient that follows" -body {
+    spice::errors "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small"
+} -result {{Warning: source stepping failed} {Error: Transient op failed, timestep too small}}
+
 cleanupTests

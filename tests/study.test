@@ -45,7 +45,11 @@ test study-1.2 "an unknown device fails" -body {
 
 test study-1.3 "a device with three terminals fails" -body {
     refused {twg::study::cell nand3_base_lv $ports {{sg13_lv_nmos Y A} {sg13_lv_pmos Y A VDD}}}
-} -match glob -result "*is not {type drain gate source}"
+} -match glob -result "*is not {type drain gate source ?multiple?}"
+
+test study-1.8 "a device with a sixth field fails" -body {
+    refused {twg::study::cell nand3_base_lv $ports {{sg13_lv_nmos Y A VSS 2 x} {sg13_lv_pmos Y A VDD}}}
+} -match glob -result "*is not {type drain gate source ?multiple?}"
 
 test study-1.4 "a port on no device fails" -body {
     refused {twg::study::cell nand3_base_lv {A B Y VDD VSS} $good}
@@ -68,5 +72,58 @@ test study-1.7 "a good cell reaches the generator once a device" -setup {
     twg::study::cell nand3_base_lv $ports $good
     llength [lsearch -all -glob $::drawn magic::gencell*]
 } -result 2
+
+# widths of the wider sleep devices
+proc gate_widths {name devices} {
+    foreach dir {mag gds} {
+        file mkdir $twg::out($dir)
+    }
+    set ::drawn {}
+    twg::study::cell $name {A Y VDD VSS} $devices
+    set widths {}
+    foreach call [lsearch -all -inline -glob $::drawn magic::gencell*] {
+        lappend widths [namespace tail [lindex $call 1]] [dict get [lrange $call 3 end] w]
+    }
+    return $widths
+}
+
+foreach {index multiple} {1 0 2 -2 3 two 4 1.5 5 {} 6 08} {
+    test study-2.$index "a multiple of '$multiple' fails" -body {
+        refused {twg::study::cell nand3_sleep2x_hv $ports [list \
+            {sg13_lv_nmos Y A VSS} [list sg13_hv_pmos Y A VDD $multiple]]}
+    } -match glob -result "*has multiple '$multiple', not a whole number of base widths from 1"
+}
+
+foreach {index name} {1 nand3_sleep0x_hv 2 nand3_sleep2_hv 3 nand3_sleepx2_hv 4 nand3_sleep2x} {
+    test study-3.$index "the name $name fails" -body {
+        refused {twg::study::cell $name $ports $good}
+    } -match glob -result "*study cell name '$name' does not follow*"
+}
+
+foreach {index multiple sizes} {1 1 1 2 2 2 3 4 4 4 5 {4 1} 5 8 {4 4} 6 16 {4 4 4 4}} {
+    test study-4.$index "$multiple base widths are fingers of $sizes" -body {
+        twg::study::fingers $multiple
+    } -result $sizes
+}
+
+test study-5.1 "without a multiple every device has its base width" -body {
+    gate_widths nand3_sleep_hv {{sg13_hv_nmos Y A VSS} {sg13_hv_pmos Y A VDD}}
+} -result {sg13_hv_nmos 0.74 sg13_hv_pmos 1.12}
+
+test study-5.2 "twice the base width is one finger" -body {
+    gate_widths nand3_sleep2x_hv {{sg13_hv_nmos Y A VSS 2} {sg13_hv_pmos Y A VDD 2}}
+} -result {sg13_hv_nmos 1.48 sg13_hv_pmos 2.24}
+
+test study-5.3 "four times the base width is one finger" -body {
+    gate_widths nand3_sleep4x_hv {{sg13_hv_nmos Y A VSS 4} {sg13_hv_pmos Y A VDD 4}}
+} -result {sg13_hv_nmos 2.96 sg13_hv_pmos 4.48}
+
+test study-5.4 "sixteen times the base width is four fingers of four" -body {
+    gate_widths nand3_sleep16x_hv {{sg13_lv_nmos Y A VSS} {sg13_hv_pmos Y A VDD 16}}
+} -result {sg13_lv_nmos 0.74 sg13_hv_pmos 4.48 sg13_hv_pmos 4.48 sg13_hv_pmos 4.48 sg13_hv_pmos 4.48}
+
+test study-5.5 "three times the base width lands on the grid" -body {
+    gate_widths nand3_sleep3x_hv {{sg13_hv_nmos Y A VSS 3} {sg13_lv_pmos Y A VDD}}
+} -result {sg13_hv_nmos 2.22 sg13_lv_pmos 1.12}
 
 cleanupTests

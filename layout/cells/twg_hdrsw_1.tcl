@@ -1,3 +1,3 @@
-twg::cell twg_hdrsw_1 3.84 {
-    twg::header 4 0.21
+twg::cell twg_hdrsw_1 5.76 {
+    twg::header 4 5.76
 }

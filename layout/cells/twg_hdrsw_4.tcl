@@ -1,3 +1,3 @@
-twg::cell twg_hdrsw_4 13.44 {
-    twg::header 16 0.33
+twg::cell twg_hdrsw_4 15.36 {
+    twg::header 16 15.36
 }

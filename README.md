@@ -7,25 +7,27 @@ supply (VDDV) from VDD in sleep, and the always-on cells sit in their own
 thick-oxide row (`twg_aon` site, 0.48 um by 3.78 um), which meets the kit's
 rows only along VSS.
 
-The library holds ten cells today. Nine sit in the always-on rows: the hv
-inverter `twg_hvinv_1`, the header switches `twg_hdrsw_1` and `twg_hdrsw_4`,
-the tie cells `twg_tiehi` and `twg_tielo`, the tap `twg_tap` and the fillers
-`twg_fill_1`, `_2` and `_4`. The retention flip-flop `twg_rdff_1` sits in the
-kit's gated rows. It is double height on the kit's `CoreSite`, runs its
-flip-flop from VDDV and keeps its state in a balloon latch on VDD through
-sleep (`doc/rdff.rst`). Each cell has a layout, a CDL schematic, LEF, Liberty
-at tt and ss, and a Verilog model. The footer, the sleep driver, the hv
-buffer, the isolation clamps, the decoupling cell and the 8-bit retention
-register macro `twg_rreg8` are planned and not built yet; the list of open
-items, `signoff/pending`, names each of them.
+The library holds thirteen cells today. Twelve sit in the always-on rows:
+the hv inverter `twg_hvinv_1`, the hv buffer `twg_hvbuf_2`, the sleep driver
+`twg_slpdrv_4`, the header switches `twg_hdrsw_1` and `twg_hdrsw_4` (4 and 16
+full-height fingers, `doc/header_switch.rst`), the stacked footer switch
+`twg_ftrsw_1`, the tie cells `twg_tiehi` and `twg_tielo`, the tap `twg_tap`
+and the fillers `twg_fill_1`, `_2` and `_4`. The retention flip-flop
+`twg_rdff_1` sits in the kit's gated rows. It is double height on the kit's
+`CoreSite`, runs its flip-flop from VDDV and keeps its state in a balloon
+latch on VDD through sleep (`doc/rdff.rst`). Each cell has a layout, a CDL
+schematic, LEF, Liberty at tt and ss, and a Verilog model. The isolation
+clamps, the decoupling cell and the 8-bit retention register macro
+`twg_rreg8` are planned and not built yet; the list of open items,
+`signoff/pending`, names each of them.
 
 Every layout is drawn by Magic Tcl procedures from the kit's device
 generators. The row template is described in `doc/row_template.rst`, the
 characterisation and a comparison with the kit's cells in
 `doc/characterisation.rst`, and the findings of the design review with what
-answers each in `doc/design_review.rst`. A study of ten NAND3 cells after
-extraction compared switch styles; its results and decision are in
-`doc/study/nand3.rst`.
+answers each in `doc/design_review.rst`. A study of fourteen NAND3 cells after
+extraction compares switch styles, at the survey's equal width and at equal
+on-resistance; its results and decision are in `doc/study/nand3.rst`.
 
 ## Using the library
 
@@ -65,6 +67,7 @@ ones just built. The separate steps are:
 | `make lef`, `make lib`, `make verilog` | copy the built views over the committed ones |
 | `make kit-table` | the tables of `doc/characterisation.rst` from the committed Liberty, with an ngspice run of the flip-flop's sleep leakage on its extracted netlist |
 | `make nand3-table` | `doc/study/nand3.rst` from the report of the last whole `signoff run signoff/nand3.toml` |
+| `make header-table` | `doc/header_switch.rst`, the on-resistance and off current of the extracted header switches beside an estimate from the bare device |
 | `make edge-charge` | `doc/rdff_edge_charge.rst`, the charge that eight extracted `twg_rdff_1` draw from VDDV at a clock edge, beside eight of the kit's flip-flops |
 
 `make test` runs the tcltest suite, the project's own abutment check
