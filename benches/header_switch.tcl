@@ -187,7 +187,7 @@ proc header::figures {cell values gate} {
 }
 
 # Ron and Ioff from the bare device's figures per micron
-proc header::hand {device devices} {
+proc header::estimate {device devices} {
     variable length
     foreach entry $devices {
         if {abs([dict get $entry l] - $length) > 1e-12} {
@@ -202,14 +202,14 @@ proc header::hand {device devices} {
 }
 
 # the bench's figure over its device estimate, within the tolerance either way
-proc header::agree {context name bench hand} {
+proc header::agree {context name bench estimate} {
     variable tolerance
     set bench [spice::positive header "$context $name" $bench]
-    set hand [spice::positive header "$context $name estimate" $hand]
-    set ratio [expr {$bench / $hand}]
+    set estimate [spice::positive header "$context $name estimate" $estimate]
+    set ratio [expr {$bench / $estimate}]
     if {max($ratio, 1.0 / $ratio) > $tolerance} {
         error [format "header: %s %s is %.4g against an estimate of %.4g, more than a factor of %g apart" \
-            $context $name $bench $hand $tolerance]
+            $context $name $bench $estimate $tolerance]
     }
     return $ratio
 }

@@ -5,8 +5,7 @@ source [file join [file dirname [file normalize [info script]]] header_switch.tc
 namespace eval header {
     variable cells {twg_hdrsw_1 twg_hdrsw_4}
 
-    # gate width and LEF area of the cells of 0.60 um fingers, from the first
-    # run of this generator, on the layout of commit 47d7bdb
+    # gate width and LEF area of the cells of 0.60 um fingers at commit 47d7bdb
     variable before {twg_hdrsw_1 {2.4 14.5152} twg_hdrsw_4 {9.6 50.8032}}
     variable goal 0.55
 }
@@ -139,7 +138,8 @@ proc header::report {kit corners data device_figures figures} {
     lappend lines [paragraph "The gate width is the sum of w times m over the devices of the\
         extracted netlist, because the kit's w already counts every finger. The area is the\
         SIZE of the cell's LEF. Before the redraw to full-height fingers the cells held\
-        $old_text, in the first run of this generator on the layout of commit 47d7bdb. The\
+        $old_text, as the cell table of the row template document gave them at commit\
+        47d7bdb. The\
         full-height header aims at about [fixed 2 $goal] µm/µm²."] ""
 
     lappend lines "On-resistance and off current" "-----------------------------" ""
@@ -148,10 +148,10 @@ proc header::report {kit corners data device_figures figures} {
         set name [dict get $corner name]
         foreach cell $cells {
             set measured [dict get $figures $name $cell bench]
-            set hand [dict get $figures $name $cell hand]
+            set estimate [dict get $figures $name $cell estimate]
             lappend rows [list $name "``$cell``" \
-                [significant [dict get $measured ron_ohm]] [significant [dict get $hand ron_ohm]] \
-                [significant [dict get $measured ioff_pa]] [significant [dict get $hand ioff_pa]]]
+                [significant [dict get $measured ron_ohm]] [significant [dict get $estimate ron_ohm]] \
+                [significant [dict get $measured ioff_pa]] [significant [dict get $estimate ioff_pa]]]
         }
     }
     lappend lines [table {Corner Cell {Ron (Ω)} {Ron, device estimate (Ω)} {Ioff (pA)} {Ioff, device estimate (pA)}} $rows] ""
@@ -275,11 +275,11 @@ proc header::table_main {argv} {
             continue
         }
         set measured [figures $cell $values [dict get $data $cell gate]]
-        set hand [hand [dict get $device_figures $name] [dict get $data $cell devices]]
+        set estimate [estimate [dict get $device_figures $name] [dict get $data $cell devices]]
         foreach figure {ron_ohm ioff_pa} {
-            agree "$cell $name" $figure [dict get $measured $figure] [dict get $hand $figure]
+            agree "$cell $name" $figure [dict get $measured $figure] [dict get $estimate $figure]
         }
-        dict set figures $name $cell [dict create bench $measured hand $hand]
+        dict set figures $name $cell [dict create bench $measured estimate $estimate]
     }
 
     set out [dict get $options -out]
@@ -296,10 +296,10 @@ proc header::table_main {argv} {
         set name [dict get $corner name]
         foreach cell $cells {
             set measured [dict get $figures $name $cell bench]
-            set hand [dict get $figures $name $cell hand]
+            set estimate [dict get $figures $name $cell estimate]
             puts [format "header: %s %s: Ron %.1f ohm (estimate %.1f), Ioff %.4g pA (estimate %.4g), gate %.2f um" \
-                $name $cell [dict get $measured ron_ohm] [dict get $hand ron_ohm] \
-                [dict get $measured ioff_pa] [dict get $hand ioff_pa] [dict get $measured gate_um]]
+                $name $cell [dict get $measured ron_ohm] [dict get $estimate ron_ohm] \
+                [dict get $measured ioff_pa] [dict get $estimate ioff_pa] [dict get $measured gate_um]]
         }
     }
 }

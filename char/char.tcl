@@ -359,8 +359,6 @@ proc char::leakage_deck {cell ports inputs states vdd header netlist} {
     return [list [join $lines \n]\n [concat $names done]]
 }
 
-# charge into the switch pin over one rise and one fall, with the virtual rail
-# held at the supply as its decoupling holds it
 # a header is off while its pin is high, a footer while its pin is low
 proc char::switch_on {polarity state switch} {
     expr {[dict get $state $switch] == ($polarity eq "footer")}

@@ -270,7 +270,7 @@ proc kit_table::main {kit netlists work} {
             [format %.2f [expr {[liberty::attribute [liberty::named $tt pin SLEEP] capacitance] * 1e3}]] \
             [format %.3g [liberty::leakage_when $tt SLEEP]] \
             [format %.3g [liberty::leakage_when [dict get $ours ss $cell] SLEEP]] \
-            [bounded [liberty::leakage_when $tt !SLEEP] 1.2]]
+            [bounded [liberty::leakage_when $tt !SLEEP] 1.2 $char::on_switch_resolution]]
     }
     lappend lines {*}[rows $table] ""
 
@@ -349,8 +349,11 @@ proc kit_table::main {kit netlists work} {
 }
 
 # a leakage in pW, or the characteriser's bound where the current was below it
-proc kit_table::bounded {value vdd} {
-    set bound [expr {$char::resolution * $vdd * 1e12}]
+proc kit_table::bounded {value vdd {resolution {}}} {
+    if {$resolution eq {}} {
+        set resolution $char::resolution
+    }
+    set bound [expr {$resolution * $vdd * 1e12}]
     if {$value <= $bound * 1.0001} {
         return "below [format %.2g $bound]"
     }

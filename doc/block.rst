@@ -125,8 +125,8 @@ straps at a pitch of 20.16 µm.
        edge
    * - vssv
      - a Metal2 strap from the footer's VSSV pin down to the block's pin
-       below it, drawn by the script; the net is a ground net, which the
-       detailed router does not route
+       below it, drawn by the script, because the detailed router does not
+       route a ground net
 
 pdngen stops every strap at the last rail of its own net in its domain, so
 the VSS straps of the two grids end on either side of the band. The script
@@ -218,7 +218,7 @@ check (``routed``), with 194 devices matched in LVS and no DRC violation.
    * - grid via stacks removed
      - 1
    * - wire length
-     - 458 µm, 77 vias
+     - 455 µm, 77 vias
    * - router violations
      - 0
 

@@ -346,10 +346,10 @@ needs a stronger driver. ``twg_hvbuf_2`` drives 23.4 fF and
 
 At ss, ``twg_slpdrv_4`` switches the SLEEP pins of the routed block's two
 headers, with 10 fF of wiring allowed, within those pins' ``max_transition``
-of 2507.4 ps, the edge time that this library states for the sleep net. The
-table above gives its delays and slews at that load. The 10 fF is about
-100 µm of Metal2 at the technology LEF's 0.093 fF/µm; the routed block's
-SLEEP net is about 11 µm long. ``make kit-table`` stops if the slower slew
+of 2507.4 ps, the library's slew limit, which is the edge time stated for
+the sleep net. The table above gives its delays and slews at that load. The
+10 fF is about 100 µm of Metal2 at the technology LEF's 0.093 fF/µm.
+``make kit-table`` stops if the slower slew
 exceeds the bound, and ``tests/char.test`` compares the figures with a
 transient of the extracted driver into a capacitor of that load.
 

@@ -168,9 +168,8 @@ gives every hint twice.
 
 The NWells of two headers flipped about VSS are 0.78 µm apart. Both are on
 VDD, so NW.b (0.62 µm) applies. The kit's deck takes the NWell net from the
-wiring, and in a layout that does not join the VDD rails of the two rows it
-reports NW.b1, NBL.c and NBL.d between them, the last two for the buried
-layer that it generates under a wide NWell. Toward a kit row the header's
+wiring, so the VDD rails of the two rows must be joined, as they are in
+placed rows. Toward a kit row the header's
 NWell keeps at least 1.985 µm from the kit's VDDV NWell, whose lowest edge is
 1.595 µm past the rail (``sg13g2_dlhq_1``), so NW.b1 (1.8 µm) holds.
 

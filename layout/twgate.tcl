@@ -493,7 +493,6 @@ proc twg::hv_buffer {fingers x} {
         set left [expr {$x + 0.34 + $finger * $npitch}]
         rect poly $left [expr {$ngate_top + 0.18}] [expr {$left + 0.45}] 2.25
     }
-    rect poly [expr {$x + 1.10}] 1.90 [expr {$x + 1.40}] 2.20
     contact pc [expr {$x + 1.25}] 2.05
     rect metal1 [expr {$x + 0.02}] 1.92 [expr {$x + 1.38}] 2.18
 
@@ -539,8 +538,8 @@ proc twg::header {units width} {
     # of TGO.e to the oxide of a header flipped about it, pSD.b to the kit's
     # tie implant (0.18 um past the rail) and NW.c1 inside the well
     set well [expr {$tie_half + $tie_space}]
-    set oxide [expr {max($tie_half + 0.27, $oxide_side / 2.0)}]
-    set implant [expr {0.18 + 0.31}]
+    set oxide_bottom [expr {max($tie_half + 0.27, $oxide_side / 2.0)}]
+    set implant_bottom [expr {0.18 + 0.31}]
     set bottom [expr {$well + 0.62}]
 
     # the lowered bands keep NW.d1 to the hv nMOS of a neighbour, which start
@@ -556,8 +555,9 @@ proc twg::header {units width} {
 
     device sg13_hv_pmos $x $bottom w [expr {$pgate_top - $bottom}] l 0.40 nf $units
     rect nwell $side $well [expr {$width - $side}] $nwell_bottom
-    lappend ::twg::oxide [snap $side] [snap $oxide] [snap [expr {$width - $side}]] $tgo_top
-    implant [snap $side] [snap $implant] [snap [expr {$width - $side}]] $psd_top
+    # twg::oxide checks the gated template's rails, so the band goes in directly
+    lappend ::twg::oxide [snap $side] [snap $oxide_bottom] [snap [expr {$width - $side}]] $tgo_top
+    implant [snap $side] [snap $implant_bottom] [snap [expr {$width - $side}]] $psd_top
 
     # gate bar between the rail and the Activ, inside the lowered pSD
     set bar 0.65

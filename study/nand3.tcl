@@ -360,6 +360,11 @@ proc nand3::delay_figures {vdd results} {
         dict set figures delay_${arc}_ps $value
     }
     dict set figures delay_ps $worst
+
+    # Y rises through the header and falls through the footer
+    foreach {edge inputs} {rise {a_fall b_fall c_fall} fall {a_rise b_rise c_rise}} {
+        dict set figures delay_y_${edge}_ps [tcl::mathfunc::max {*}[lmap arc $inputs {dict get $delays $arc}]]
+    }
     return $figures
 }
 

@@ -95,10 +95,10 @@ proc table::area {report values cell} {
 }
 
 # leakage sum and delay at tt and ss, and area, of each cell
-proc table::gather {report values cells} {
+proc table::gather {report values cells {names {leak_sum delay}}} {
     set figures [dict create]
     foreach cell $cells {
-        foreach name {leak_sum delay} {
+        foreach name $names {
             foreach corner {tt ss} {
                 dict set figures $cell $name $corner [figure $report $values ${cell}_$name $corner]
             }
@@ -121,13 +121,14 @@ proc table::measure {figures cell name {corner {}}} {
 
 # the narrowest hv sleep transistor whose ss delay is no worse than the lv
 # one's, and the style chosen at that width: the lower leakage sum at tt,
-# then the smaller area, and the one in front must leak no more at ss
-proc table::select {figures} {
+# then the smaller area, and the one in front must leak no more at ss. The
+# delay is the whole gate's, or that of the arcs through the header alone.
+proc table::select {figures {delay delay}} {
     variable reference
     variable multiples
 
     foreach cell [list $reference {*}[dict values $multiples]] {
-        foreach name {leak_sum delay} {
+        foreach name [list leak_sum $delay] {
             foreach corner {tt ss} {
                 measure $figures $cell $name $corner
             }
@@ -135,10 +136,10 @@ proc table::select {figures} {
         measure $figures $cell area
     }
 
-    set limit [measure $figures $reference delay ss]
+    set limit [measure $figures $reference $delay ss]
     set width {}
     foreach multiple [lsort -integer [dict keys $multiples]] {
-        if {[measure $figures [dict get $multiples $multiple] delay ss] <= $limit} {
+        if {[measure $figures [dict get $multiples $multiple] $delay ss] <= $limit} {
             set width $multiple
             break
         }
@@ -179,23 +180,24 @@ proc table::times {multiple} {
 
 # the selection in words, from the result of select, with four digits so
 # that close figures read apart
-proc table::selection {figures result} {
+proc table::selection {figures result {delay delay}} {
     variable reference
     variable multiples
-    set limit [format %.4g [measure $figures $reference delay ss]]
+    set what [dict get {delay "ss delay" delay_y_rise "ss delay of Y rising"} $delay]
+    set limit [format %.4g [measure $figures $reference $delay ss]]
     set widest [lindex [lsort -integer [dict keys $multiples]] end]
     dict with result {}
     if {$width eq {}} {
-        return "No hv sleep transistor up to [times $widest] has an ss delay\
+        return "No hv sleep transistor up to [times $widest] has an $what\
             no worse than that of nand3_$reference ($limit ps), so no width is\
             selected and neither style is chosen."
     }
     foreach {key cell_name} [list hv $cell lv $reference] {
-        foreach {name figure} {tt {leak_sum tt} ss {leak_sum ss} delay {delay ss} area area} {
+        foreach {name figure} [list tt {leak_sum tt} ss {leak_sum ss} delay [list $delay ss] area area] {
             set shown($key,$name) [format %.4g [measure $figures $cell_name {*}$figure]]
         }
     }
-    set text "The narrowest hv sleep transistor whose ss delay is no worse than\
+    set text "The narrowest hv sleep transistor whose $what is no worse than\
         that of nand3_$reference ($limit ps) is nand3_$cell, at [times $width]\
         ($shown(hv,delay) ps). At that width the hv style leaks $shown(hv,tt) pW\
         at tt and $shown(hv,ss) pW at ss in $shown(hv,area) um2, against\
@@ -298,18 +300,19 @@ proc table::write {report_path output} {
         {Cell {Delay at ss / base lv at ss} {Area (um2)}} $rows]
 
     # equal on-resistance
-    set figures [gather $report $values [list $reference {*}[dict values $multiples]]]
+    set figures [gather $report $values [list $reference {*}[dict values $multiples]] {leak_sum delay delay_y_rise}]
     set result [select $figures]
+    set through_header [select $figures delay_y_rise]
     set wider [lrange [lsort -integer [dict keys $multiples]] 1 end]
     set rows {}
     foreach {multiple cell} [list 1 $reference {*}$multiples] {
         lappend rows [list nand3_$cell $multiple \
-            {*}[lmap key {{leak_sum tt} {leak_sum ss} {delay tt} {delay ss} area} {
+            {*}[lmap key {{leak_sum tt} {leak_sum ss} {delay tt} {delay ss} {delay_y_rise ss} area} {
                 show [measure $figures $cell {*}$key]
             }]]
     }
-    set resistance [list_table "Equal on-resistance" {24 12 12 12 12 12 16} \
-        {Cell {Sleep width (x base)} {PD sum tt (pW)} {PD sum ss (pW)} {Delay tt (ps)} {Delay ss (ps)} {Area (um2)}} $rows]
+    set resistance [list_table "Equal on-resistance" {22 10 11 11 11 11 12 12} \
+        {Cell {Sleep width (x base)} {PD sum tt (pW)} {PD sum ss (pW)} {Delay tt (ps)} {Delay ss (ps)} {Y rising ss (ps)} {Area (um2)}} $rows]
 
     set rows {}
     foreach {style entry} $survey {
@@ -358,7 +361,11 @@ proc table::write {report_path output} {
         nand3_$reference is compared with nand3_$reference. The style with the\
         lower PD sum at tt is chosen, provided that it leaks no more at ss, and\
         the smaller area breaks a tie. Figures are compared as the report gives\
-        them." "" $resistance "" [selection $figures $result] ""
+        them. The rule is applied once to the worst delay of the gate and once\
+        to the worst delay of Y rising, whose arcs pass through the header and\
+        not the footer." "" $resistance "" \
+        "Over the whole gate: [selection $figures $result]" "" \
+        "Through the header: [selection $figures $through_header delay_y_rise]" ""
     set heading "Survey context"
     lappend text $heading [string repeat - [string length $heading]] "" \
         "The survey \"A survey of leakage reduction techniques in CMOS digital\

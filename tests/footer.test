@@ -89,13 +89,20 @@ test sleep-2.1 "a cell without a MID node fails with no figure" -body {
     standin footer_no_mid.spice
 } -result {fails {footer_sleep: no voltage of MID in twg_ftrsw_1}}
 
+# the outcome and the first line in which ngspice gives its reason
+proc refused {name} {
+    set outcome [standin $name]
+    set log [spice::slurp [file join $::scratch standin [file rootname $name] run.log]]
+    list $outcome [lindex [spice::errors $log] 0]
+}
+
 test sleep-2.2 "a garbled netlist fails with no figure" -body {
-    standin footer_garbled.spice
-} -result fails
+    refused footer_garbled.spice
+} -result {fails {Error: Mismatch of .subckt ... .ends statements!}}
 
 test sleep-2.3 "a netlist that is missing fails with no figure" -body {
-    standin footer_nowhere.spice
-} -result fails
+    refused footer_nowhere.spice
+} -match glob -result {fails {Error: Could not find include file */footer_nowhere.spice}}
 
 test figure-1.1 "a figure that is not printed fails" -body {
     figure "Note: no figure"

@@ -301,21 +301,21 @@ test bench-2.7 "a header without the hv models fails in ngspice" -body {
 } -result {1 1}
 
 # the device estimate
-test hand-1.1 "Ron and Ioff from the figures per micron" -body {
-    set hand [header::hand {on_ohm_um 13800.0 off_pa_um 0.0666} [lindex [parsed header_double.spice] 2]]
-    list [format %.1f [dict get $hand ron_ohm]] [format %.4f [dict get $hand ioff_pa]]
+test estimate-1.1 "Ron and Ioff from the figures per micron" -body {
+    set estimate [header::estimate {on_ohm_um 13800.0 off_pa_um 0.0666} [lindex [parsed header_double.spice] 2]]
+    list [format %.1f [dict get $estimate ron_ohm]] [format %.4f [dict get $estimate ioff_pa]]
 } -result {3450.0 0.2664}
 
-test hand-1.2 "a device of another length fails" -body {
-    header::hand {on_ohm_um 13800.0 off_pa_um 0.0666} [lindex [parsed header_long.spice] 2]
+test estimate-1.2 "a device of another length fails" -body {
+    header::estimate {on_ohm_um 13800.0 off_pa_um 0.0666} [lindex [parsed header_long.spice] 2]
 } -returnCodes error -result "header: device X0 has L 0.45 um, the device estimate holds for 0.4 um"
 
-test hand-1.3 "a garbled figure per micron fails" -body {
-    header::hand {on_ohm_um 13.8.0 off_pa_um 0.0666} [lindex [parsed header_double.spice] 2]
+test estimate-1.3 "a garbled figure per micron fails" -body {
+    header::estimate {on_ohm_um 13.8.0 off_pa_um 0.0666} [lindex [parsed header_double.spice] 2]
 } -returnCodes error -result "header: on-resistance per micron '13.8.0' is not a positive finite number"
 
 # a factor of 1.5 either way passes, one just past it fails, in both orders
-foreach {index bench hand ok} {
+foreach {index bench estimate ok} {
     1 149.0 100.0 1
     2 151.0 100.0 0
     3 100.0 149.0 1
@@ -323,8 +323,8 @@ foreach {index bench hand ok} {
     5 200.0 100.0 0
     6 100.0 200.0 0
 } {
-    test agree-1.$index "$bench against an estimate of $hand" -body {
-        expr {![catch {header::agree "h tt" ron_ohm $bench $hand}]}
+    test agree-1.$index "$bench against an estimate of $estimate" -body {
+        expr {![catch {header::agree "h tt" ron_ohm $bench $estimate}]}
     } -result $ok
 }
 
@@ -332,7 +332,7 @@ test agree-1.7 "the message names both figures" -body {
     header::agree "h tt" ioff_pa 0.3 0.1
 } -returnCodes error -result "header: h tt ioff_pa is 0.3 against an estimate of 0.1, more than a factor of 1.5 apart"
 
-test agree-1.8 "a hand figure of 0 fails" -body {
+test agree-1.8 "an estimate of 0 fails" -body {
     header::agree "h tt" ioff_pa 0.3 0.0
 } -returnCodes error -result "header: h tt ioff_pa estimate '0.0' is not a positive finite number"
 
@@ -343,11 +343,11 @@ test device-1.1 "the bare device gives positive figures at tt and ss, higher at 
         [expr {[dict get $ss off_pa_um] > 10 * [dict get $tt off_pa_um]}]
 } -result {1 1}
 
-test hand-2.1 "wiring as large as the channel puts Ron twice the device estimate and fails" -body {
+test estimate-2.1 "wiring as large as the channel puts Ron twice the device estimate and fails" -body {
     set figures [bench_figures resistive [file join $cases header_resistive.spice]]
-    set hand [header::hand [device tt] [lindex [parsed header_resistive.spice] 2]]
-    list [format %.1f [expr {[dict get $figures ron_ohm] / [dict get $hand ron_ohm]}]] \
-        [catch {header::agree "twg_hdrsw_1 tt" ron_ohm [dict get $figures ron_ohm] [dict get $hand ron_ohm]}]
+    set estimate [header::estimate [device tt] [lindex [parsed header_resistive.spice] 2]]
+    list [format %.1f [expr {[dict get $figures ron_ohm] / [dict get $estimate ron_ohm]}]] \
+        [catch {header::agree "twg_hdrsw_1 tt" ron_ohm [dict get $figures ron_ohm] [dict get $estimate ron_ohm]}]
 } -result {2.1 1}
 
 # the extracted cells against the device estimate, once at each corner
@@ -366,10 +366,10 @@ test extracted-1.1 "every figure of both extracted headers is within a factor of
         foreach cell {twg_hdrsw_1 twg_hdrsw_4} {
             set netlist [extracted $cell]
             set figures [bench_figures ${cell}_$corner $netlist $corner]
-            set hand [header::hand $per_micron [lindex [header::parse [spice::slurp $netlist]] 2]]
+            set estimate [header::estimate $per_micron [lindex [header::parse [spice::slurp $netlist]] 2]]
             foreach figure {ron_ohm ioff_pa} {
                 if {[catch {header::agree "$cell $corner" $figure [dict get $figures $figure] \
-                        [dict get $hand $figure]} message]} {
+                        [dict get $estimate $figure]} message]} {
                     lappend found $corner $cell $figure $message
                 } else {
                     lappend found $corner $cell $figure ok
@@ -428,7 +428,7 @@ test table-1.1 "the document gives area, gate per area and both corners" -body {
      - 0.189
 }} 6 1 1}
 
-test table-1.2 "a quarter of the Ron for four times the width, in the document" -body {
+test table-1.2 "a quarter of the Ron for four times the width, in the generator's report" -body {
     lassign [table $good_netlists $good_lefs] status output report
     regexp {header: tt twg_hdrsw_1: Ron ([0-9.]+) ohm} $output -> one
     regexp {header: tt twg_hdrsw_4: Ron ([0-9.]+) ohm} $output -> four

@@ -317,6 +317,17 @@ test figures-1.2 "delay figures name the input edge" -body {
     }
 } -result {110.000 61.000 150.000 150.000}
 
+test figures-1.5 "the worst arc of each output edge, whichever input gives it" -body {
+    set values [spice::results [case nand3_delay.log] nand3 [nand3::delay_names]]
+    set first [nand3::delay_figures 1.2 $values]
+    dict set values delay_a_fall_s 8.0e-11
+    dict set values delay_c_rise_s 1.2e-10
+    set second [nand3::delay_figures 1.2 $values]
+    lmap figures [list $first $second] {
+        lmap name {delay_y_rise_ps delay_y_fall_ps} {format %.3f [dict get $figures $name]}
+    }
+} -result {{76.000 150.000} {80.000 130.000}}
+
 test figures-1.3 "an output that never settles low fails" -body {
     set values [spice::results [case nand3_delay.log] nand3 [nand3::delay_names]]
     dict set values y_b_middle_v 0.2
@@ -358,7 +369,7 @@ test bench-1.1 "good results give every figure" -body {
         [regexp -inline -line {^argmin = .*$} $output] \
         [regexp -inline -line {^delay_ps = .*$} $output] \
         [regexp -inline -line {^pdp_zj = .*$} $output]
-} -result {0 21 {{leak_sum_pw = 446.04}} {{argmin = 6}} {{delay_ps = 150}} {{pdp_zj = 66.906}}}
+} -result {0 23 {{leak_sum_pw = 446.04}} {{argmin = 6}} {{delay_ps = 150}} {{pdp_zj = 66.906}}}
 
 test bench-1.3 "a working gate has no logic errors" -body {
     lassign [bench nand3_leakage.log nand3_delay.log] status output
@@ -482,15 +493,15 @@ test table-1.1 "a complete report gives the tables and the decision include" -bo
         [regexp {Sleepy stack\n     - nand3_sleepystack_lv, nand3_sleepystack_hv\n     - 17.49\n     - 361.19\n     - 6.32} $text]
 } -result {0 1 {.. include:: nand3_decision.rst} 1 1 1}
 
-test table-1.2 "the equal on-resistance table and selection follow the survey tables" -body {
+test table-1.2 "the equal on-resistance table and both selections, after the delay penalty and before the survey context" -body {
     set output [file join [workspace table] nand3.rst]
     lassign [run $generator [file join $cases nand3_report_wide report.json] $output] status message
     set text [spice::slurp $output]
     list $status \
-        [regexp {nand3_sleep_lv\n     - 1\n     - 500\n     - 1000\n     - 140\n     - 280\n     - 104} $text] \
-        [regexp {nand3_sleep16x_hv\n     - 16\n     - 160\n     - 2400\n     - 115\n     - 240\n     - 260} $text] \
-        [regexp {is nand3_sleep4x_hv, at 4 times the base width \(280 ps\)} $text] \
-        [regexp {so the hv sleep transistor is chosen\.} $text] \
+        [regexp {nand3_sleep_lv\n     - 1\n     - 500\n     - 1000\n     - 140\n     - 280\n     - 200\n     - 104} $text] \
+        [regexp {nand3_sleep16x_hv\n     - 16\n     - 160\n     - 2400\n     - 115\n     - 240\n     - 190\n     - 260} $text] \
+        [regexp {Over the whole gate: The narrowest [^\n]* is nand3_sleep4x_hv, at 4 times the base width \(280 ps\)} $text] \
+        [regexp {Through the header: The narrowest hv sleep transistor whose ss delay of Y rising is no worse than that of nand3_sleep_lv \(200 ps\) is nand3_sleep16x_hv, at 16 times the base width \(190 ps\)} $text] \
         [expr {[string first "Equal on-resistance\n---" $text] < [string first "Survey context\n---" $text]}]
 } -result {0 1 1 1 1 1}
 
@@ -516,7 +527,7 @@ test table-2.5 "a report without the wider hv cells fails and writes nothing" -b
     set dir [workspace table]
     set result [run $generator [file join $cases nand3_report report.json] [file join $dir nand3.rst]]
     list {*}$result [glob -nocomplain -directory $dir *]
-} -result {1 {nand3_table: the report has no figure spec.sleep2x_hv_leak_sum} {}}
+} -result {1 {nand3_table: the report has no figure spec.sleep_lv_delay_y_rise} {}}
 
 # a copy of the wide report with lines of its values replaced, or dropped where the replacement is {}
 proc wide_variant {changes} {
@@ -543,9 +554,10 @@ test table-3.1 "when no hv width meets the lv ss delay the document says so" -bo
     set output [file join [file dirname $report] nand3.rst]
     lassign [run $generator $report $output] status message
     set text [spice::slurp $output]
-    list $status [regexp {No hv sleep transistor up to 16 times the base width has an ss delay no worse than that of nand3_sleep_lv \(239.9 ps\), so no width is selected and neither style is chosen\.} $text] \
-        [string match "*sleep transistor is chosen*" $text]
-} -result {0 1 0}
+    list $status [regexp {Over the whole gate: No hv sleep transistor up to 16 times the base width has an ss delay no worse than that of nand3_sleep_lv \(239.9 ps\), so no width is selected and neither style is chosen\.} $text] \
+        [regexp {Over the whole gate: [^\n]*sleep transistor is chosen} $text] \
+        [regexp {Through the header: [^\n]*nand3_sleep16x_hv[^\n]*leaks less at tt but more at ss, so neither is chosen\.} $text]
+} -result {0 1 0 1}
 
 test table-3.2 "a missing corner of a wider cell fails and writes nothing" -body {
     set report [wide_variant {sleep8x_hv_delay,ss {}}]
@@ -586,6 +598,31 @@ proc choose {args} {
     }
     table::select $figures
 }
+
+# through the header: lv Y rising at 200 ps; 8x just past it, 16x meets it
+foreach {cell rise} {sleep_lv 200.0 sleep_hv 800.0 sleep2x_hv 500.0 sleep4x_hv 330.0 sleep8x_hv 200.1 sleep16x_hv 190.0} {
+    dict set comparison $cell delay_y_rise [dict create tt [expr {$rise / 2}] ss $rise]
+}
+
+test select-5.1 "through the header a width just past the lv delay of Y rising is passed over" -body {
+    table::select $comparison delay_y_rise
+} -result {width 16 cell sleep16x_hv front hv by leakage style hv}
+
+test select-5.2 "through the header an equal delay of Y rising meets it" -body {
+    set figures $comparison
+    table::select [dict set figures sleep8x_hv delay_y_rise ss 200.0] delay_y_rise
+} -result {width 8 cell sleep8x_hv front hv by leakage style hv}
+
+test select-5.3 "the whole gate and the header arcs select apart" -body {
+    set figures $comparison
+    dict set figures sleep16x_hv delay ss 300.1
+    list [dict get [table::select $figures] width] [dict get [table::select $figures delay_y_rise] width]
+} -result {{} 16}
+
+test select-5.4 "a missing delay of Y rising fails" -body {
+    set figures $comparison
+    table::select [dict unset figures sleep4x_hv delay_y_rise] delay_y_rise
+} -returnCodes error -result "nand3_table: no delay_y_rise of nand3_sleep4x_hv at tt"
 
 test select-1.1 "a width just past the lv ss delay is passed over for the next" -body {
     choose

@@ -77,10 +77,10 @@ style with the lower leakage sum at tt is chosen, provided that it leaks no
 more at ss, and the smaller area breaks a tie.
 
 The figures below come from the run of signoff 1.6c on configuration nand3
-in ``make test`` on 2026-12-21 (verdict PASS), with the delays of single
-arcs as the benches printed them in that run.
+in ``make test`` on 2026-12-21 (verdict PASS), and the section "Equal
+on-resistance" above applies the rule to them twice.
 
-Over the whole gate this rule chooses neither style. The worst ss delay of
+Over the whole gate the rule chooses neither style. The worst ss delay of
 ``nand3_sleep_lv`` is 299.1 ps, and the hv sleep transistor takes 985, 614,
 492, 383 and 333 ps at 1, 2, 4, 8 and 16 times the base width, so no width up
 to 16 times reaches the lv delay. The worst arc of every hv cell from 8 times
@@ -89,15 +89,16 @@ hv nMOS of L 0.45 µm at 1.08 V carries far less current per micron than the
 lv footer, and the footer fingers add their junctions to the node under the
 stack.
 
-The headers are decided on the arcs that pass through the header. With Y
-rising, the output charges through a logic pMOS and the header. The worst
-of these arcs at ss is 198.3 ps in ``nand3_sleep_lv`` against 254.2 ps at 8
-times and 188.5 ps at 16 times, so 16 times is the narrowest hv header no
-slower than the lv one. There the hv style leaks 7.86 pW at tt and 262.7 pW
-at ss, against 148.3 pW and 329.3 pW for the lv style, in 384 µm² against
-159 µm². It leaks less at tt and no more at ss, so the headers stay hv:
-``twg_hdrsw_1`` and ``twg_hdrsw_4`` are ``sg13_hv_pmos``. The hv style also
-leaks less at both corners at every width of the study.
+The headers are decided on the arcs that pass through the header, in which
+Y rises through a logic pMOS and the header. Their worst ss delay is
+198.3 ps in ``nand3_sleep_lv`` against 254.2 ps at 8 times and 188.5 ps at
+16 times, so 16 times is the narrowest hv header that is no slower. At that
+width the hv style leaks 7.86 pW at tt and 262.7 pW at ss, against 148.3 pW
+and 329.3 pW for the lv style. These are the whole gate's sleep leakage,
+with the footer at the same multiple as the header. The hv style leaks less
+at tt and no more at ss, so the headers stay hv, and ``twg_hdrsw_1`` and
+``twg_hdrsw_4`` are ``sg13_hv_pmos``. The hv style also leaks less at both
+corners at every width of the study.
 
 The footer ``twg_ftrsw_1`` stays hv as the plan's cell table gives it. Its
 equal-delay point lies beyond 16 times the base width, and the macro does
