@@ -8,6 +8,7 @@ namespace eval header {
     # gate width and LEF area of the cells of 0.60 um fingers at commit 47d7bdb
     variable before {twg_hdrsw_1 {2.4 14.5152} twg_hdrsw_4 {9.6 50.8032}}
     variable goal 0.55
+    variable ratio_tolerance 0.05
 }
 
 # width and height of a macro's SIZE in a LEF
@@ -19,6 +20,20 @@ proc header::lef_size {text cell} {
         error "header: the LEF of $cell gives no SIZE"
     }
     list [spice::positive header "$cell width" $width] [spice::positive header "$cell height" $height]
+}
+
+# Ron of the one-unit cell over that of the four-unit cell, which must be the
+# unit ratio within the tolerance
+proc header::unit_ratio {context one four} {
+    variable ratio_tolerance
+    set one [spice::positive header "$context Ron of twg_hdrsw_1" $one]
+    set four [spice::positive header "$context Ron of twg_hdrsw_4" $four]
+    set ratio [expr {$one / $four}]
+    if {abs($ratio / 4.0 - 1.0) > $ratio_tolerance} {
+        error [format "header: %s Ron of twg_hdrsw_1 is %.4g times that of twg_hdrsw_4, not 4 within %g%%" \
+            $context $ratio [expr {$ratio_tolerance * 100}]]
+    }
+    return $ratio
 }
 
 # resistors of the cell other than the substrate's own
@@ -280,6 +295,11 @@ proc header::table_main {argv} {
             agree "$cell $name" $figure [dict get $measured $figure] [dict get $estimate $figure]
         }
         dict set figures $name $cell [dict create bench $measured estimate $estimate]
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        unit_ratio $name [dict get $figures $name twg_hdrsw_1 bench ron_ohm] \
+            [dict get $figures $name twg_hdrsw_4 bench ron_ohm]
     }
 
     set out [dict get $options -out]

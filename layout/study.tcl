@@ -81,6 +81,14 @@ proc twg::study::cell {name ports devices} {
                 [list $type $drain $gate $source $width]]
         }
     }
+    set named [expr {[regexp {([1-9][0-9]*)x_} $name -> count] ? $count : 1}]
+    set wide [lsort -unique -integer [lmap device $devices {
+        expr {[llength $device] == 5 && [lindex $device 4] != 1 ? [lindex $device 4] : [continue]}
+    }]]
+    if {$wide ne [expr {$named == 1 ? {} : $named}]} {
+        set named [expr {$named == 1 ? "the base width" : "$named times the base width"}]
+        error "twgate: study cell $name names $named, but its devices are [expr {[llength $wide] ? "[join $wide {, }] times" : "all at"} ] the base width"
+    }
     if {![llength [lsearch -all -index 0 $order p]] || ![llength [lsearch -all -index 0 $order n]]} {
         error "twgate: a study cell needs nMOS and pMOS devices"
     }

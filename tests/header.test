@@ -481,4 +481,24 @@ test table-2.9 "a kit without ngspice models fails" -body {
     list $status $output $report
 } -result [list 1 "spice: no ngspice models in [file join $scratch nokit libs.tech ngspice models]" {}]
 
+# the unit ratio of the two cells
+foreach {index one ok} {1 3790.0 0 2 3810.0 1 3 4190.0 1 4 4210.0 0} {
+    test unit_ratio-1.$index "Ron $one against 1000 for four units" -body {
+        expr {![catch {header::unit_ratio tt $one 1000.0}]}
+    } -result $ok
+}
+
+test unit_ratio-1.5 "the four-unit cell with the larger Ron fails" -body {
+    header::unit_ratio tt 1000.0 4000.0
+} -returnCodes error -result "header: tt Ron of twg_hdrsw_1 is 0.25 times that of twg_hdrsw_4, not 4 within 5%"
+
+test unit_ratio-1.6 "a garbled Ron fails" -body {
+    header::unit_ratio tt 40x0 1000.0
+} -returnCodes error -result "header: tt Ron of twg_hdrsw_1 '40x0' is not a positive finite number"
+
+# wiring resistors, not those of the substrate
+test wiring-1.1 "a wiring resistor counts and a substrate one does not" -body {
+    header::wiring_resistors ".subckt twg_hdrsw_1 SLEEP VDDV VDD VSS\nR0 untied_substrate VSS 1k\nR1 VDDV a 2.5\nX0 a SLEEP VDD VDD sg13_hv_pmos w=1u l=0.4u\n.ends"
+} -result 1
+
 cleanupTests

@@ -94,6 +94,21 @@ foreach {index multiple} {1 0 2 -2 3 two 4 1.5 5 {} 6 08} {
     } -match glob -result "*has multiple '$multiple', not a whole number of base widths from 1"
 }
 
+test study-2.7 "a name of 2 times with devices of 16 times fails" -body {
+    refused {twg::study::cell nand3_sleep2x_hv $ports [list \
+        {sg13_lv_nmos Y A VSS} {sg13_hv_pmos Y A VDD 16}]}
+} -match glob -result "*study cell nand3_sleep2x_hv names 2 times the base width, but its devices are 16 times the base width"
+
+test study-2.8 "a name without a multiple and a device of 2 times fails" -body {
+    refused {twg::study::cell nand3_sleep_hv $ports [list \
+        {sg13_lv_nmos Y A VSS} {sg13_hv_pmos Y A VDD 2}]}
+} -match glob -result "*study cell nand3_sleep_hv names the base width, but its devices are 2 times the base width"
+
+test study-2.9 "a name of 4 times with no wide device fails" -body {
+    refused {twg::study::cell nand3_sleep4x_hv $ports [list \
+        {sg13_lv_nmos Y A VSS} {sg13_hv_pmos Y A VDD}]}
+} -match glob -result "*study cell nand3_sleep4x_hv names 4 times the base width, but its devices are all at the base width"
+
 foreach {index name} {1 nand3_sleep0x_hv 2 nand3_sleep2_hv 3 nand3_sleepx2_hv 4 nand3_sleep2x} {
     test study-3.$index "the name $name fails" -body {
         refused {twg::study::cell $name $ports $good}
