@@ -123,7 +123,9 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 # taps in every always-on row, then the headers in the top one
 run place_twg_taps -prefix a_tap_
 
-set header_x [expr {$core_left + 2 * $site_width + 0.96}]
+# two sites past the tap that starts each always-on row
+set aon_start [expr {$core_left + 2 * $site_width + 0.96}]
+set header_x $aon_start
 set headers {}
 foreach name {a_header_4 a_header_1} {
     set inst [$block findInst $name]
@@ -139,7 +141,7 @@ foreach name {a_header_4 a_header_1} {
 set footer [$block findInst a_footer]
 set bottom_aon [lindex $aon_rows 0]
 $footer setOrient [$bottom_aon getOrient]
-$footer setLocation [dbu [expr {$core_left + 2 * $site_width + 0.96}]] [lindex [$bottom_aon getOrigin] 1]
+$footer setLocation [dbu $aon_start] [lindex [$bottom_aon getOrigin] 1]
 $footer setPlacementStatus FIRM
 set vssv [[$footer findITerm VSSV] getNet]
 if {$vssv eq "NULL"} {

@@ -31,6 +31,17 @@ proc twg::study::fingers {multiple} {
     return $sizes
 }
 
+# the sleep transistor cell: the lv NAND3 between a header and a footer of
+# the given oxide, both at a multiple of the base width
+proc twg::study::sleep_transistor {name oxide {multiple 1}} {
+    set wide [expr {$multiple == 1 ? {} : $multiple}]
+    cell $name {A B C SLEEP SLEEP_B Y VDD VSS} [list \
+        {sg13_lv_nmos Y A n1} {sg13_lv_nmos n1 B n2} {sg13_lv_nmos n2 C vssv} \
+        {sg13_lv_pmos Y A vddv} {sg13_lv_pmos Y B vddv} {sg13_lv_pmos Y C vddv} \
+        [list sg13_${oxide}_pmos vddv SLEEP VDD {*}$wide] \
+        [list sg13_${oxide}_nmos vssv SLEEP_B VSS {*}$wide]]
+}
+
 # a tie of 0.6 um square at x; returns its terminal
 proc twg::study::tie {kind x net} {
     set centre [expr {$x + 0.3}]

@@ -151,20 +151,22 @@ proc twg::device {type x y args} {
     return $name
 }
 
-# a label on an inner node, kept for extraction and benches but not a port
-proc twg::node_label {name layer x1 y1 x2 y2} {
-    variable nodes
+proc twg::labelled {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $name c $layer
+}
+
+# a label on an inner node, kept for extraction and benches but not a port
+proc twg::node_label {name layer x1 y1 x2 y2} {
+    variable nodes
+    labelled $name $layer $x1 $y1 $x2 $y2
     lappend nodes $name
 }
 
 proc twg::pin {name layer x1 y1 x2 y2 {direction input} {use signal}} {
     variable pins
-    rect $layer $x1 $y1 $x2 $y2
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
+    labelled $name $layer $x1 $y1 $x2 $y2
     lappend pins [list $name $direction $use]
 }
 

@@ -121,6 +121,19 @@ foreach {index multiple sizes} {1 1 1 2 2 2 3 4 4 4 5 {4 1} 5 8 {4 4} 6 16 {4 4 
     } -result $sizes
 }
 
+test study-6.1 "the sleep transistor cell widens only its header and footer" -body {
+    foreach dir {mag gds} {
+        file mkdir $twg::out($dir)
+    }
+    set ::drawn {}
+    twg::study::sleep_transistor nand3_sleep4x_hv hv 4
+    set widths {}
+    foreach call [lsearch -all -inline -glob $::drawn magic::gencell*] {
+        lappend widths [list [namespace tail [lindex $call 1]] [dict get [lrange $call 3 end] w]]
+    }
+    lsort -unique $widths
+} -result {{sg13_hv_nmos 2.96} {sg13_hv_pmos 4.48} {sg13_lv_nmos 0.74} {sg13_lv_pmos 1.12}}
+
 test study-5.1 "without a multiple every device has its base width" -body {
     gate_widths nand3_sleep_hv {{sg13_hv_nmos Y A VSS} {sg13_hv_pmos Y A VDD}}
 } -result {sg13_hv_nmos 0.74 sg13_hv_pmos 1.12}
