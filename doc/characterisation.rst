@@ -313,12 +313,21 @@ over the swing with CLK low. The setup of a rising and of a falling D at
 by its clock, with the definition above. The cell passes 5 ps after the
 table's value at both SAVE levels and fails 10 ps before it at one of them.
 The RESTORE to Q delay of both edges at 0.0966 ns and 23.4 fF agrees within
-5% with a transient that saves, clocks the other value in and restores. The specify delays of ``twg_hvinv_1`` and
-``twg_rdff_1`` are checked against their table entries, whose rise and
-fall differ, so swapped edges would fail. ``tests/char.test`` tests the
-characteriser's procedures, and runs the model of ``twg_rdff_1`` in Icarus
-Verilog through a save, a restore of a value other than the stored one, a
-save over an older value and a drive conflict.
+5% with a transient that saves, clocks the other value in and restores. The
+specify delays of ``twg_hvinv_1`` and ``twg_rdff_1`` are checked against
+their table entries, whose rise and fall differ, so swapped edges would
+fail. ``tests/char.test`` tests the characteriser's procedures, and runs the
+model of ``twg_rdff_1`` in Icarus Verilog through a save, a restore of a
+value other than the stored one, a save over an older value and a drive
+conflict.
+
+The bench ``rdff_hold`` (``benches/rdff_hold.tcl``) finds the hold of D
+rising at 0.51636 ns on D and CLK, SAVE low, by the definition above on the
+extracted cell, with a largest time step of 5 ps and from a clocked
+history: CLK rises and stores 1, falls 3.8 ns later as D falls, and the
+measured edge comes 11.4 ns after the first. Its spec row in
+``signoff/twgate.toml`` requires the Liberty entry of each corner, plus 5%
+of it or 2 ps, whichever is larger, to be no less than that hold.
 
 Results
 -------
