@@ -145,6 +145,23 @@ kit-table: $(BUILD)/extracted/stamp
 	$(call need,$(NGSPICE),the sleep leakage of the kit table)
 	$(TCLSH) char/kit_table.tcl $(PDK_ROOT)/$(KIT) $(BUILD)/extracted $(BUILD)/kit_table doc/characterisation_table.rst
 
+# the setup and hold runs of twg_rdff_1 again with half their time step,
+# against the committed Liberty of each corner
+define step_check
+	@$(TCLSH) char/step_check.tcl -jobs $(JOBS) -kit $(PDK_ROOT)/$(KIT) -corner $(1) \
+	    -process $(word 1,$(CORNER_$(1))) -vdd $(word 2,$(CORNER_$(1))) -temp $(word 3,$(CORNER_$(1))) \
+	    -name $(word 4,$(CORNER_$(1))) -committed lib/$(word 4,$(CORNER_$(1))).lib -work $(BUILD)/step_check \
+	    > $(BUILD)/logs/step_check.$(1).log 2>&1 || { tail -n 5 $(BUILD)/logs/step_check.$(1).log; exit 1; }
+	@grep "^step_check" $(BUILD)/logs/step_check.$(1).log
+endef
+
+.PHONY: constraint-step
+constraint-step: $(BUILD)/extracted/stamp
+	$(call need,$(NGSPICE),the constraint step check)
+	@mkdir -p $(BUILD)/logs
+	$(call step_check,tt)
+	$(call step_check,ss)
+
 # charge that eight twg_rdff_1 draw from VDDV at a clock edge, beside eight of
 # the kit's flip-flops, both as extracted by signoff
 EDGE_NETLIST ?= $(BUILD)/extracted/twg_rdff_1.spice

@@ -393,9 +393,11 @@ proc char::constraint_table {cell views corner dir} {
 }
 
 # the jobs of one bisection round of a sequential cell, with its runs and
-# plans by {group side}
+# plans by {group side}; each run's cases are split into decks of a chunk,
+# numbered on across them
 proc char::round_jobs {cell views corner dir table progress round} {
     variable cells
+    variable constraint_chunk
     set entry [dict get $cells $cell]
     set sides [sides $entry constraint]
     set jobs {}
@@ -404,21 +406,35 @@ proc char::round_jobs {cell views corner dir table progress round} {
     dict for {key run} $runs {
         lassign $key group side
         lassign $group type edge
-        lassign [constraint_cases $entry $type $edge [lindex $run 1] [dict get $corner vdd]] cases run_plans
-        set folder ${type}_${edge}_side${side}_round$round
-        lappend jobs [list constraint $group $side $round] [case_job $cell $views $corner $dir $table $folder $folder \
-            [constraint_state [dict get $views inputs] $entry $type $edge [lindex $sides $side]] $cases]
+        set state [constraint_state [dict get $views inputs] $entry $type $edge [lindex $sides $side]]
+        set offsets [lindex $run 1]
+        set run_plans {}
+        for {set first 0} {$first < [llength $offsets]} {incr first $constraint_chunk} {
+            set chunk [expr {$first / $constraint_chunk}]
+            lassign [constraint_cases $entry $type $edge [lrange $offsets $first [expr {$first + $constraint_chunk - 1}]] \
+                [dict get $corner vdd] $first] cases chunk_plans
+            set folder ${type}_${edge}_side${side}_round${round}_$chunk
+            lappend jobs [list constraint $group $side $round $chunk] \
+                [case_job $cell $views $corner $dir $table $folder $folder $state $cases]
+            lappend run_plans {*}$chunk_plans
+        }
         dict set plans $key $run_plans
     }
     list $jobs $runs $plans
 }
 
-# the results of a round's runs by {group side}
+# the results of a round's runs by {group side}, its decks' results merged
 proc char::round_results {results runs round} {
+    variable constraint_chunk
     set found [dict create]
     dict for {key run} $runs {
         lassign $key group side
-        dict set found $key [dict get $results [list constraint $group $side $round]]
+        set merged [dict create]
+        set chunks [expr {([llength [lindex $run 1]] + $constraint_chunk - 1) / $constraint_chunk}]
+        for {set chunk 0} {$chunk < $chunks} {incr chunk} {
+            set merged [dict merge $merged [dict get $results [list constraint $group $side $round $chunk]]]
+        }
+        dict set found $key $merged
     }
     return $found
 }

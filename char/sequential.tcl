@@ -8,6 +8,20 @@ namespace eval char {
     variable sequential_options {method=gear reltol=1e-4 trtol=0.5}
     variable sequential_step 1e-9
 
+    # A constraint run continues from a clock cycle, because the master's
+    # stack nodes, left floating by the last CLK edge, relax for microseconds
+    # and a settled start is faster. CLK stays high this long after its ramp,
+    # and the run takes over this long after the cycle's last ramp ends.
+    variable cycle_high 2e-9
+    variable cycle_gap 1e-9
+
+    # the largest time step of the cycle and the constraint runs; with 1 ns
+    # steps the charge that the stack nodes share at the edge is lost
+    variable constraint_step 10e-12
+
+    # cases of one constraint deck, so that a round's decks share the workers
+    variable constraint_chunk 4
+
     # Q must settle within the window after the ramp of a measured edge
     variable sequential_window 20e-9
 
@@ -131,9 +145,10 @@ proc char::prime {entry time q {balloon {}}} {
 
 # states
 
-# a state is {levels {pin level ...} q Q balloon B}: the inputs' levels, the
-# stored value and, for a retention cell, the balloon's value ({} otherwise)
-proc char::state {inputs entry q balloon settings} {
+# a state is {levels {pin level ...} q Q balloon B clocked C}: the inputs'
+# levels, the stored value, for a retention cell the balloon's value ({}
+# otherwise), and whether the state ends with the clock cycle that stored Q
+proc char::state {inputs entry q balloon settings {clocked 0}} {
     set levels [dict create]
     foreach pin $inputs {
         dict set levels $pin 0
@@ -147,7 +162,7 @@ proc char::state {inputs entry q balloon settings} {
     if {![dict exists $entry save]} {
         set balloon {}
     }
-    dict create levels $levels q $q balloon $balloon
+    dict create levels $levels q $q balloon $balloon clocked $clocked
 }
 
 # a state's name, for its run folder
@@ -159,55 +174,86 @@ proc char::state_name {state} {
     dict for {pin level} [dict get $state levels] {
         append name _[string tolower $pin]$level
     }
+    if {[dict get $state clocked]} {
+        append name _clocked
+    }
     return $name
 }
 
-# the deck that sets a state and writes its node voltages to state.raw
+# the deck that sets a state and writes its node voltages to state.raw. A
+# clocked state holds the other value first, then CLK rises and stores Q,
+# and falls as D moves to its level; it ends the gap after that.
 proc char::state_deck {cell ports inputs entry state vdd header netlist} {
     variable start
     variable state_step
     variable sequential_options
     variable slews
     variable loads
+    variable cycle_high
+    variable cycle_gap
+    variable constraint_step
     set fast [ramp [lindex $slews 0]]
     set output [dict get $entry output]
     set clock [dict get $entry clock]
+    set data [dict get $entry data]
     set levels [dict get $state levels]
-    lassign [prime $entry $start [dict get $state q] [dict get $state balloon]] events time
-    if {[dict get $levels $clock]} {
+    set q [dict get $state q]
+    set clocked [dict get $state clocked]
+    if {$clocked} {
+        if {[dict get $levels $clock]} {
+            error "char: a clocked state ends with CLK low, not at 1"
+        }
+        lassign [prime $entry $start [expr {!$q}] [dict get $state balloon]] events time
+    } else {
+        lassign [prime $entry $start $q [dict get $state balloon]] events time
+    }
+    if {[dict get $levels $clock] && !$clocked} {
         lappend events [list $time $clock 1 $fast]
         set time [expr {$time + $state_step}]
     }
     dict for {pin level} $levels {
-        if {$pin ne $clock} {
+        if {$pin ne $clock && !($clocked && $pin eq $data)} {
             lappend events [list $time $pin $level $fast]
         }
     }
-    set stop [expr {$time + $state_step}]
+    if {$clocked} {
+        lappend events [list $time $data $q $fast]
+        set rise [expr {$time + $state_step}]
+        set fall [expr {$rise + $fast + $cycle_high}]
+        lappend events [list $rise $clock 1 $fast] [list $fall $clock 0 $fast] [list $fall $data [dict get $levels $data] $fast]
+        set stop [expr {$fall + $fast + $cycle_gap}]
+        set window [expr {$stop - $fall}]
+        set largest $constraint_step
+    } else {
+        set stop [expr {$time + $state_step}]
+        set window [expr {$state_step / 2}]
+        set largest 1e-10
+    }
     set initial [dict map {pin level} $levels {list 0}]
     set lines [deck_head "$cell state [state_name $state]" $header $netlist $sequential_options]
     lappend lines {*}[staged $cell $ports 1 [pwl $initial $events $vdd] \
         [supplies $ports $inputs $output $vdd] $output [lindex $loads 0]] \
         "" .control "set num_threads=1" \
-        "tran 1e-13 [moment $stop] [moment [expr {$stop - $state_step / 2}]] 1e-10" \
+        "tran 1e-13 [moment $stop] [moment [expr {$stop - $window}]] [fmt $largest]" \
         "meas tran y find v([string tolower $output]_1) at=[moment $stop]" \
         "set filetype=ascii" "write state.raw" {echo "char y = $&y"} {echo "char done = 1"} .endc .end
     return [list [join $lines \n]\n {y done}]
 }
 
-# nodesets of instance index from the node voltages of a state's instance 1;
+# nodesets of instance index from the node voltages of a state's instance 1,
+# or with kind ic the initial conditions that start a run at those voltages;
 # the voltages inside a device model (their names hold '#') are left out
-proc char::nodesets {context values index} {
+proc char::nodesets {context values index {kind nodeset}} {
     set lines {}
     dict for {name value} $values {
         if {[string first # $name] >= 0 || ![regexp {^v\((.*)\)$} $name -> node]} {
             continue
         }
         if {[regsub {^x1\.} $node x$index. node] || [regsub {_1$} $node _$index node]} {
-            lappend lines ".nodeset v($node)=[fmt $value]"
+            lappend lines ".$kind v($node)=[fmt $value]"
         }
     }
-    if {![llength [lsearch -all -glob $lines ".nodeset v(x$index.*"]]} {
+    if {![llength [lsearch -all -glob $lines ".$kind v(x$index.*"]]} {
         error "$context: the state's node voltages hold no node inside x1"
     }
     return $lines
@@ -277,11 +323,20 @@ proc char::power {ports output index} {
 
 # a deck of runs from one state: every case {events stop load measures} has
 # its own edges, load and stop time, and its measures name its results; a
-# deadline source lets a measure see a crossing where Q never makes one
+# deadline source lets a measure see a crossing where Q never makes one. A
+# clocked state's runs start at its node voltages with the constraint step.
 proc char::case_deck {title cell ports inputs entry state values cases vdd header netlist} {
     variable sequential_options
     variable sequential_step
+    variable constraint_step
     variable loads
+    if {[dict get $state clocked]} {
+        set kind ic
+        set largest $constraint_step
+    } else {
+        set kind nodeset
+        set largest $sequential_step
+    }
     set output [dict get $entry output]
     set levels [dict get $state levels]
     set lines [deck_head $title $header $netlist $sequential_options]
@@ -290,7 +345,7 @@ proc char::case_deck {title cell ports inputs entry state values cases vdd heade
         "vdl_1 dl_1 0 0" \
         "bqr_1 qr_1 0 v=v([string tolower $output]_1)+v(dl_1)" \
         "bqf_1 qf_1 0 v=v([string tolower $output]_1)-v(dl_1)" \
-        {*}[nodesets $title $values 1] "" .control "set num_threads=1"
+        {*}[nodesets $title $values 1 $kind] "" .control "set num_threads=1"
     set names {}
     foreach case $cases {
         lassign $case events stop load measures deadline
@@ -305,7 +360,7 @@ proc char::case_deck {title cell ports inputs entry state values cases vdd heade
         }
         lappend lines \
             "alter cl_1 = [fmt [expr {[spice::positive char "load" $load] * 1e-12}]]" \
-            "tran 1e-13 [moment [expr {$stop + 1e-10}]] 0 [fmt $sequential_step]"
+            "tran 1e-13 [moment [expr {$stop + 1e-10}]] 0 [fmt $largest]"
         foreach {name measure} $measures {
             lappend lines $measure "echo \"char $name = \$&$name\""
             lappend names $name
@@ -508,8 +563,9 @@ proc char::bracket {data_slew clock_slew} {
     list [expr {-$reach}] $reach
 }
 
-# the state of a constraint run: for setup the data starts at the stored
-# value, for hold at the value to be stored, which Q does not hold yet
+# the state of a constraint run, at the end of the clock cycle that stored
+# Q: for setup the data stays at the stored value, for hold it moves to the
+# value to be stored, which Q does not hold yet
 proc char::constraint_state {inputs entry type edge side} {
     set rising [expr {$edge eq "rise"}]
     switch -- $type {
@@ -517,7 +573,7 @@ proc char::constraint_state {inputs entry type edge side} {
         hold {set q $rising; set level [expr {!$rising}]}
         default {error "char: constraint type '$type' is not setup or hold"}
     }
-    state $inputs $entry $q $q [dict merge $side [dict create [dict get $entry data] $level]]
+    state $inputs $entry $q $q [dict merge $side [dict create [dict get $entry data] $level]] 1
 }
 
 # one constraint case: the data edge at offset and the clock edge, placed so
@@ -592,10 +648,9 @@ proc char::constraint_points {} {
 
 # the cases of offsets {data_slew clock_slew offset}, with the clock time and
 # new level of each
-proc char::constraint_cases {entry type edge offsets vdd} {
+proc char::constraint_cases {entry type edge offsets vdd {index 0}} {
     set cases {}
     set plans {}
-    set index 0
     foreach offset $offsets {
         incr index
         lassign [constraint_case $entry $type $edge {*}$offset $index $vdd] case clock_time level

@@ -163,9 +163,9 @@ sleep leakage (``make kit-table``). From that run:
      - 443.0
      - 387.9
    * - setup, D falling (ps, 18.6 ps on D and CLK)
-     - 170.7
+     - 172.0
      - 112.5
-     - 272.8
+     - 276.7
      - 178.5
    * - leakage with VDDV on, mean of states (pW)
      - 486.2

@@ -33,8 +33,8 @@ module twg_rdff_1 (D, CLK, SAVE, RESTORE, Q);
     specify
         (posedge CLK => (Q : D)) = (0.289, 0.287);
         (RESTORE => Q) = (2.401, 0.964);
-        $setuphold (posedge CLK, posedge D, 0.096, -0.034, notifier);
-        $setuphold (posedge CLK, negedge D, 0.171, -0.028, notifier);
+        $setuphold (posedge CLK, posedge D, 0.096, -0.031, notifier);
+        $setuphold (posedge CLK, negedge D, 0.172, -0.025, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -68,6 +68,7 @@ ones just built. The separate steps are:
 | `make kit-table` | the tables of `doc/characterisation.rst` from the committed Liberty, with an ngspice run of the flip-flop's sleep leakage on its extracted netlist |
 | `make nand3-table` | `doc/study/nand3.rst` from the report of the last whole `signoff run signoff/nand3.toml` |
 | `make header-table` | `doc/header_switch.rst`, the on-resistance and off current of the extracted header switches beside an estimate from the bare device |
+| `make constraint-step` | the setup and hold runs of `twg_rdff_1` again with half their time step, failing if a committed table entry moves by more than the bisection's resolution |
 | `make edge-charge` | `doc/rdff_edge_charge.rst`, the charge that eight extracted `twg_rdff_1` draw from VDDV at a clock edge, beside eight of the kit's flip-flops |
 
 `make test` runs the tcltest suite, the project's own abutment check
@@ -112,7 +113,8 @@ items, `signoff/pending`, which `make test` prints.
 | signoff | extraction and sign-off | `signoff` on `PATH` |
 
 `.ci/run` installs the Debian packages it uses, stops with a message naming
-any tool that is missing, and calls `make test`.
+any tool that is missing, and calls `make test` with `JOBS` set to the
+number of cores.
 
 ## Adding a cell
 
