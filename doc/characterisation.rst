@@ -384,6 +384,7 @@ exceeds the bound, and ``tests/char.test`` compares the figures with a
 transient of the extracted driver into a capacitor of that load.
 
 The retention flip-flop is 2.5 times the kit flip-flop's area. Its clock to
-Q at tt is 1.11 times the kit's, within the plan's goal of 1.2. It leaks less
-than the kit flip-flop with its supplies on, and in sleep the bit leaks
-about 2500 times less at tt and 66 times less at ss.
+Q at tt is 1.11 times the kit's, within the plan's goal of 1.2. With its
+supplies on it leaks less than the kit flip-flop at tt and about 3% more at
+ss. In sleep the bit leaks about 2400 times less than the kit flip-flop at
+tt and 66 times less at ss.
