@@ -28,7 +28,7 @@ namespace eval hold {
     variable glitch 0.1
     variable pushout 0.1
 
-    # finer than any step of the characteriser
+    # half the characteriser's constraint step
     variable options {method=gear reltol=1e-4}
     variable step 5e-12
 

@@ -317,12 +317,12 @@ proc char::state_table {cell views corner dir results} {
 }
 
 # a job of a deck from one state
-proc char::case_job {cell views corner dir table title folder state cases} {
+proc char::case_job {cell views corner dir table title folder state cases {largest {}}} {
     variable cells
     set vdd [dict get $corner vdd]
     lassign [case_deck "$cell $title" $cell [dict get $views ports] [dict get $views inputs] [dict get $cells $cell] \
         $state [dict get $table [state_name $state]] [thresholds $cases $vdd] $vdd [dict get $corner header] \
-        [dict get $views netlist]] text names
+        [dict get $views netlist] $largest] text names
     list [file join $dir $cell $folder] run $text char $names "$cell [dict get $corner name] $title"
 }
 
@@ -398,6 +398,7 @@ proc char::constraint_table {cell views corner dir} {
 proc char::round_jobs {cell views corner dir table progress round} {
     variable cells
     variable constraint_chunk
+    variable constraint_step
     set entry [dict get $cells $cell]
     set sides [sides $entry constraint]
     set jobs {}
@@ -415,7 +416,7 @@ proc char::round_jobs {cell views corner dir table progress round} {
                 [dict get $corner vdd] $first] cases chunk_plans
             set folder ${type}_${edge}_side${side}_round${round}_$chunk
             lappend jobs [list constraint $group $side $round $chunk] \
-                [case_job $cell $views $corner $dir $table $folder $folder $state $cases]
+                [case_job $cell $views $corner $dir $table $folder $folder $state $cases $constraint_step]
             lappend run_plans {*}$chunk_plans
         }
         dict set plans $key $run_plans
@@ -432,7 +433,11 @@ proc char::round_results {results runs round} {
         set merged [dict create]
         set chunks [expr {([llength [lindex $run 1]] + $constraint_chunk - 1) / $constraint_chunk}]
         for {set chunk 0} {$chunk < $chunks} {incr chunk} {
-            set merged [dict merge $merged [dict get $results [list constraint $group $side $round $chunk]]]
+            set job [list constraint $group $side $round $chunk]
+            if {![dict exists $results $job]} {
+                error "char: no results of deck $chunk of round $round, $group at side state $side"
+            }
+            set merged [dict merge $merged [dict get $results $job]]
         }
         dict set found $key $merged
     }

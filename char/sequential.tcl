@@ -2,21 +2,22 @@ package require Tcl 8.6
 
 namespace eval char {
     # a state is set once by a transient, and its node voltages start every
-    # later run as nodesets, so that a run holds only the edges it measures
+    # later run as nodesets, or as initial conditions after a clock cycle, so
+    # that a run holds only the edges it measures
     variable state_step 2e-9
     variable save_time 4e-9
     variable sequential_options {method=gear reltol=1e-4 trtol=0.5}
     variable sequential_step 1e-9
 
-    # A constraint run continues from a clock cycle, because the master's
-    # stack nodes, left floating by the last CLK edge, relax for microseconds
-    # and a settled start is faster. CLK stays high this long after its ramp,
-    # and the run takes over this long after the cycle's last ramp ends.
+    # the master's stack nodes float after a CLK edge and relax for
+    # microseconds, so constraints also run right after a clock cycle: CLK
+    # high this long after its ramp, the run taken over this long after the
+    # cycle's last ramp
     variable cycle_high 2e-9
     variable cycle_gap 1e-9
 
-    # the largest time step of the cycle and the constraint runs; with 1 ns
-    # steps the charge that the stack nodes share at the edge is lost
+    # largest step of the cycle and the constraint runs; 1 ns steps lose the
+    # charge that the stack nodes share at the edge
     variable constraint_step 10e-12
 
     # cases of one constraint deck, so that a round's decks share the workers
@@ -180,9 +181,9 @@ proc char::state_name {state} {
     return $name
 }
 
-# the deck that sets a state and writes its node voltages to state.raw. A
-# clocked state holds the other value first, then CLK rises and stores Q,
-# and falls as D moves to its level; it ends the gap after that.
+# the deck that sets a state and writes its node voltages to state.raw; a
+# clocked state stores the other value first, then CLK rises and stores Q
+# and falls as D moves to its level
 proc char::state_deck {cell ports inputs entry state vdd header netlist} {
     variable start
     variable state_step
@@ -323,20 +324,16 @@ proc char::power {ports output index} {
 
 # a deck of runs from one state: every case {events stop load measures} has
 # its own edges, load and stop time, and its measures name its results; a
-# deadline source lets a measure see a crossing where Q never makes one. A
-# clocked state's runs start at its node voltages with the constraint step.
-proc char::case_deck {title cell ports inputs entry state values cases vdd header netlist} {
+# deadline source lets a measure see a crossing where Q never makes one, and
+# the runs of a clocked state start at its node voltages
+proc char::case_deck {title cell ports inputs entry state values cases vdd header netlist {largest {}}} {
     variable sequential_options
     variable sequential_step
-    variable constraint_step
     variable loads
-    if {[dict get $state clocked]} {
-        set kind ic
-        set largest $constraint_step
-    } else {
-        set kind nodeset
+    if {$largest eq {}} {
         set largest $sequential_step
     }
+    set kind [expr {[dict get $state clocked] ? "ic" : "nodeset"}]
     set output [dict get $entry output]
     set levels [dict get $state levels]
     set lines [deck_head $title $header $netlist $sequential_options]
@@ -484,12 +481,23 @@ proc char::arc_state {inputs entry kind side q} {
     }
 }
 
-# side states: the save pin's levels for the clock arcs and the constraints,
-# the data pin's for the restore arc; restore stays low while the clock moves
+# side states: the save pin's levels for the clock arcs, and for the
+# constraints each of them after a clock cycle and settled; the data pin's
+# levels for the restore arc; restore stays low while the clock moves
 proc char::sides {entry kind} {
+    set saves [vectors [expr {[dict exists $entry save] ? [list [dict get $entry save]] : {}}]]
     switch -- $kind {
-        clock - constraint {
-            vectors [expr {[dict exists $entry save] ? [list [dict get $entry save]] : {}}]
+        clock {
+            return $saves
+        }
+        constraint {
+            set sides {}
+            foreach clocked {1 0} {
+                foreach side $saves {
+                    lappend sides [dict merge $side [dict create clocked $clocked]]
+                }
+            }
+            return $sides
         }
         restore {
             vectors [list [dict get $entry data]]
@@ -563,9 +571,9 @@ proc char::bracket {data_slew clock_slew} {
     list [expr {-$reach}] $reach
 }
 
-# the state of a constraint run, at the end of the clock cycle that stored
-# Q: for setup the data stays at the stored value, for hold it moves to the
-# value to be stored, which Q does not hold yet
+# the state of a constraint run: for setup the data is at the stored value,
+# for hold at the value to be stored, which Q does not hold yet; a side
+# state's clocked says whether a clock cycle has just stored Q
 proc char::constraint_state {inputs entry type edge side} {
     set rising [expr {$edge eq "rise"}]
     switch -- $type {
@@ -573,7 +581,11 @@ proc char::constraint_state {inputs entry type edge side} {
         hold {set q $rising; set level [expr {!$rising}]}
         default {error "char: constraint type '$type' is not setup or hold"}
     }
-    state $inputs $entry $q $q [dict merge $side [dict create [dict get $entry data] $level]] 1
+    if {![dict exists $side clocked]} {
+        error "char: the side state '$side' of a constraint does not say whether it is clocked"
+    }
+    state $inputs $entry $q $q [dict merge [dict remove $side clocked] [dict create [dict get $entry data] $level]] \
+        [dict get $side clocked]
 }
 
 # one constraint case: the data edge at offset and the clock edge, placed so

@@ -25,7 +25,11 @@ proc step_check::entries {text cell} {
                 set index 0
                 foreach data_slew $index_1 {
                     foreach clock_slew $index_2 {
-                        dict set entries [list $type $edge $data_slew $clock_slew] [lindex $values $index]
+                        set key [list $type $edge $data_slew $clock_slew]
+                        if {[dict exists $entries $key]} {
+                            error "step_check: $cell has a second $type $edge entry at $data_slew ns and $clock_slew ns"
+                        }
+                        dict set entries $key [lindex $values $index]
                         incr index
                     }
                 }
@@ -39,8 +43,8 @@ proc step_check::entries {text cell} {
 }
 
 # each entry's move from the first library to the second, beside the
-# bisection's resolution at its point, both in ps; every entry of one must be
-# in the other
+# bisection's resolution at its point and the rounding of Liberty's six
+# digits, all in ps; every entry of one must be in the other
 proc step_check::moves {first second} {
     variable ::char::bisection_steps
     if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
@@ -51,17 +55,18 @@ proc step_check::moves {first second} {
         lassign $key type edge data_slew clock_slew
         lassign [char::bracket $data_slew $clock_slew] low high
         set resolution [expr {($high - $low) / (1 << $bisection_steps) * 1e12}]
-        lappend rows [list {*}$key [expr {([dict get $second $key] - $value) * 1e3}] $resolution]
+        set other [dict get $second $key]
+        lappend rows [list {*}$key [expr {($other - $value) * 1e3}] $resolution \
+            [expr {1e-2 * max(abs($value), abs($other))}]]
     }
     return $rows
 }
 
-# the rows whose move exceeds the resolution, which Liberty's six digits
-# may round by a thousandth of a picosecond
+# the rows whose move exceeds the resolution
 proc step_check::beyond {rows} {
     lmap row $rows {
-        lassign $row type edge data_slew clock_slew move resolution
-        if {abs($move) <= $resolution + 1e-3} {
+        lassign $row type edge data_slew clock_slew move resolution rounding
+        if {abs($move) <= $resolution + $rounding} {
             continue
         }
         set row
@@ -99,7 +104,7 @@ proc step_check::main {argv} {
         {*}[lrange $largest 0 3] [lindex $largest 5]]
     set beyond [beyond $rows]
     foreach row $beyond {
-        puts [format "step_check: %s %s at %s ns on D and %s ns on CLK moved %.2f ps, more than its resolution of %.2f ps" {*}$row]
+        puts [format "step_check: %s %s at %s ns on D and %s ns on CLK moved %.2f ps, more than its resolution of %.2f ps" {*}[lrange $row 0 5]]
     }
     if {[llength $beyond]} {
         error "step_check: [llength $beyond] entries moved by more than the bisection's resolution"

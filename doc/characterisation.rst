@@ -209,34 +209,38 @@ value. A case passes when all of the following hold, with 1 fF on Q:
 * Its CLK to Q delay is at most 10% longer than the delay with D far from
   the clock edge.
 
-Every case follows a clock cycle, as in a running design. The nodes between
-the series devices of the master's input inverter and keeper (``mb`` and
-``md``) float while those devices are off. The last CLK edge leaves them
-away from their leakage equilibrium, which they reach only after
-microseconds, so a flip-flop that starts settled captures faster than a
-clocked one. The state run of a case stores the other value, then CLK rises
-at the smallest slew and stores the value that Q starts with, stays high for
-2 ns and falls. For a hold, D moves to the old value as CLK falls. The case
-continues 1 ns after that ramp ends, and the earliest D edge of its bracket
-starts 0.1 ns later, so CLK has been low for 1.4 ns plus the full D ramp
-when the measured edge starts. The tables do not cover a CLK that has been
-low for a shorter time, and the Liberty has no ``min_pulse_width`` that
-would keep a clock from it. The cycle and the cases take time steps of at
-most 10 ps. ``make constraint-step`` runs them again with 5 ps and fails if
-any table entry moves by more than the resolution of the bisection below. In
-its run of 2026-12-21 on the committed files, 3 of the 64 entries moved at
-tt and 2 at ss, each by one step of the bisection (4.53 ps at most).
+Each grid point is run from two kinds of state. The nodes between the series
+devices of the master's input inverter and keeper (``mb`` and ``md``) float
+while those devices are off. The last CLK edge leaves them away from their
+leakage equilibrium, which they reach only after microseconds, so the
+capture depends on how long the clock has been idle. A clocked state stores
+the other value, then CLK rises at the smallest slew and stores the value
+that Q starts with, stays high for 2 ns and falls. For a hold, D moves to
+the old value as CLK falls. The run of the state ends 1 ns after that ramp,
+and its node voltages are the ``.ic`` values of the cases, which continue
+from that moment. The earliest D edge of a bracket starts 0.1 ns into a
+case, so CLK has been low for 1.4 ns plus the full D ramp when the measured
+edge starts. A settled state is the operating point of the same levels, as
+after a long idle clock. The tables do not cover a CLK that has been low for
+less time than the clocked state gives it, or a D that reaches its old value
+later than CLK falls, and the Liberty has no ``min_pulse_width`` that would
+keep a clock from the first. The clock cycle and the cases take time steps
+of at most 10 ps. ``make constraint-step`` runs them again with 5 ps and
+fails if any table entry moves by more than the resolution of the bisection
+below. In its run of 2026-12-21 on the committed files, 4 of the 64 entries
+moved at each corner, none by more than its resolution (4.53 ps at most).
 
 The constraint is found by bisection in a bracket that runs from D's ramp
 ending 0.3 ns before CLK's ramp starts to D's ramp starting 0.3 ns after
 CLK's ramp ends. The cell must pass at the far end, whose delay is the
 reference, and fail at the near end, or the characteriser stops. After
-nine halvings the passing end is written, so a table entry is an offset at
-which the cell passes and lies within 1/512 of the bracket (1.3 ps at the
-smallest slews and 17.5 ps at the largest) of one at which it fails. The
-tables hold the greater of SAVE low and SAVE high. SAVE low is bisected
-first. SAVE high is then run at its result and bisected further only at
-grid points where it fails there.
+nine halvings the passing end is kept, so the result of a side state is an
+offset at which the cell passes and lies within 1/512 of the bracket
+(1.3 ps at the smallest slews and 17.5 ps at the largest) of one at which it
+fails. The tables hold the greatest of four side states: SAVE low and SAVE
+high, each clocked and settled. SAVE low after the clock cycle is bisected first. The
+other three are then run at its result and bisected further only at grid
+points where they fail there.
 
 Liberty form
 ~~~~~~~~~~~~
@@ -386,5 +390,5 @@ transient of the extracted driver into a capacitor of that load.
 The retention flip-flop is 2.5 times the kit flip-flop's area. Its clock to
 Q at tt is 1.11 times the kit's, within the plan's goal of 1.2. With its
 supplies on it leaks less than the kit flip-flop at tt and about 3% more at
-ss. In sleep the bit leaks about 2400 times less than the kit flip-flop at
+ss. In sleep the bit leaks over 2000 times less than the kit flip-flop at
 tt and 66 times less at ss.

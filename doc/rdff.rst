@@ -76,8 +76,8 @@ Sleep and wake sequence
 3. Switch the headers on and wait until VDDV is back.
 4. With CLK still low, raise RESTORE, then lower it. Q now shows the saved
    state, and the flip-flop runs on from it. The retention bench holds
-   RESTORE high for 1 µs. RESTORE pulses of a few nanoseconds lose the word
-   at ss, and no pulse shorter than 1 µs is characterised.
+   RESTORE high for 1 µs. RESTORE pulses of a few nanoseconds can lose the
+   stored bit at ss, and no pulse shorter than 1 µs is characterised.
 
 RESTORE must not be raised while CLK is high, because the master would then
 drive the slave against the restore driver.

@@ -36,7 +36,7 @@ test figures-1.5 "a positive entry takes 5% of its size" -body {
     rounded [hold::figures 104e-12 100e-12]
 } -result {hold_ps 104.00 table_ps 100.00 margin_ps 1.00}
 
-test figures-1.6 "the issue's point at ss: -122.4 ps against -136.0 ps" -body {
+test figures-1.6 "a hold of -122.4 ps against an entry of -136.0 ps" -body {
     dict get [rounded [hold::figures -122.4e-12 -136.0e-12]] margin_ps
 } -result -6.80
 
@@ -79,22 +79,26 @@ test verdict-2.2 "a missing result fails" -body {
     hold::verdict case {t 1.05e-8 e 0} 1e-8 5e-10 1.2
 } -returnCodes error -result "hold: case has no result g"
 
-# bisection against a cell that passes from a threshold on, with a delay of
-# 500 ps, and 600 ps where it is within 50 ps of the threshold
+# bisection against a cell that keeps the old value from a threshold on,
+# with a delay of 500 ps, and 600 ps where it is within 50 ps of the
+# threshold, so that the pushout moves the hold 50 ps above the threshold
 proc threshold_run {threshold offset reference} {
     set delay [expr {$offset - $threshold < 50e-12 ? 600e-12 : 500e-12}]
-    list [expr {$offset >= $threshold}] $delay
+    if {$reference eq {}} {
+        set reference $delay
+    }
+    list [expr {$offset >= $threshold && $delay <= 1.1 * $reference}] $delay
 }
 
-test bisect-1.1 "the passing end lies at most 1/512 of the bracket above the threshold" -body {
+test bisect-1.1 "the passing end lies at most 1/512 of the bracket above the pushout's point" -body {
     set bracket [expr {2 * [hold::reach]}]
     set found [hold::bisect {threshold_run -136e-12}]
-    list [expr {$found >= -136e-12}] [expr {$found - -136e-12 <= $bracket / 512}]
+    list [expr {$found >= -86e-12}] [expr {$found - -86e-12 <= $bracket / 512}]
 } -result {1 1}
 
 test bisect-1.2 "a threshold of +136 ps is found as well" -body {
     set found [hold::bisect {threshold_run 136e-12}]
-    list [expr {$found >= 136e-12}] [expr {$found - 136e-12 <= 2 * [hold::reach] / 512}]
+    list [expr {$found >= 186e-12}] [expr {$found - 186e-12 <= 2 * [hold::reach] / 512}]
 } -result {1 1}
 
 test bisect-2.1 "a cell that fails at the far end fails" -body {
