@@ -223,18 +223,10 @@ proc header::format_figures {figures} {
 }
 
 # the bench that signoff runs for each header cell
-
-proc header::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "header: $name is not set, run this bench from signoff"
-    }
-    return $::env($name)
-}
-
 proc header::main {} {
-    set dir [setting SIGNOFF_DIR]
-    set header_path [setting SIGNOFF_HEADER]
-    set netlist_path [setting SIGNOFF_NETLIST]
+    set dir [spice::setting header SIGNOFF_DIR]
+    set header_path [spice::setting header SIGNOFF_HEADER]
+    set netlist_path [spice::setting header SIGNOFF_NETLIST]
     foreach path [list $header_path $netlist_path] {
         if {![file isfile $path]} {
             error "header: no file $path"

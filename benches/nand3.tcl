@@ -3,17 +3,10 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study nand3.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "nand3: $name is not set, run this bench from signoff"
-    }
-    return $::env($name)
-}
-
 proc main {} {
-    set dir [setting SIGNOFF_DIR]
-    set header_path [setting SIGNOFF_HEADER]
-    set netlist_path [setting SIGNOFF_NETLIST]
+    set dir [spice::setting nand3 SIGNOFF_DIR]
+    set header_path [spice::setting nand3 SIGNOFF_HEADER]
+    set netlist_path [spice::setting nand3 SIGNOFF_NETLIST]
     set header [spice::slurp $header_path]
     lassign [nand3::subckt [spice::slurp $netlist_path]] cell ports
 

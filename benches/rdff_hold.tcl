@@ -222,17 +222,10 @@ proc hold::figures {simulated entry} {
         margin_ps [expr {($entry + $allowed - $simulated) * 1e12}]
 }
 
-proc hold::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "hold: $name is not set, run this bench from signoff"
-    }
-    return $::env($name)
-}
-
 proc hold::main {} {
-    set dir [setting SIGNOFF_DIR]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
+    set dir [spice::setting hold SIGNOFF_DIR]
+    set header [spice::setting hold SIGNOFF_HEADER]
+    set netlist [spice::setting hold SIGNOFF_NETLIST]
     foreach path [list $header $netlist] {
         if {![file isfile $path]} {
             error "hold: no file $path"
@@ -240,10 +233,10 @@ proc hold::main {} {
     }
     set header_text [spice::slurp $header]
     set vdd [spice::supply $header_text]
-    set temp [spice::number [setting SIGNOFF_TEMP]]
+    set temp [spice::number [spice::setting hold SIGNOFF_TEMP]]
     set given [netlist_ports [spice::slurp $netlist]]
     set entry [table_entry [glob -nocomplain [file join $::root lib twgate_*.lib]] $vdd $temp]
-    set context "twg_rdff_1 [setting SIGNOFF_CORNER] hold"
+    set context "twg_rdff_1 [spice::setting hold SIGNOFF_CORNER] hold"
 
     spice::spill [file join $dir .spiceinit] [spice::spiceinit [spice::osdi_dir $header_text]]
     set simulated [bisect [list apply {{dir header netlist given vdd context offset reference} {

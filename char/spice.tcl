@@ -190,6 +190,14 @@ proc spice::options {prefix defaults argv} {
     return $options
 }
 
+# a setting that signoff gives a bench in the environment
+proc spice::setting {prefix name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$prefix: $name is not set, run this bench from signoff"
+    }
+    return $::env($name)
+}
+
 # headers
 proc spice::supply {header} {
     if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header -> vdd]} {

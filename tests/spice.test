@@ -138,4 +138,27 @@ test errors-2.2 "source stepping that fails is an error, as is the transient tha
     spice::errors "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small"
 } -result {{Warning: source stepping failed} {Error: Transient op failed, timestep too small}}
 
+test setting-1.1 "a setting that signoff gave is returned" -body {
+    set ::env(TWG_TEST_SETTING) /run/dir
+    try {
+        spice::setting hold TWG_TEST_SETTING
+    } finally {
+        unset ::env(TWG_TEST_SETTING)
+    }
+} -result /run/dir
+
+test setting-2.1 "a missing setting fails in the bench's name" -body {
+    unset -nocomplain ::env(TWG_TEST_SETTING)
+    spice::setting header TWG_TEST_SETTING
+} -returnCodes error -result "header: TWG_TEST_SETTING is not set, run this bench from signoff"
+
+test setting-2.2 "an empty setting fails" -body {
+    set ::env(TWG_TEST_SETTING) ""
+    try {
+        spice::setting nand3 TWG_TEST_SETTING
+    } finally {
+        unset ::env(TWG_TEST_SETTING)
+    }
+} -returnCodes error -result "nand3: TWG_TEST_SETTING is not set, run this bench from signoff"
+
 cleanupTests
